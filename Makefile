@@ -1,0 +1,34 @@
+# dahrampulse build
+
+PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all clean
+all: $(NETLISTS)
+
+# netlist one leaf cell
+build/%.spice: xschem/%.sch | build
+	@mkdir -p $(HOME)/.xschem
+	xschem $(XSCHEM_FLAGS) -o build $<
+	@test -s $@ || { echo "no netlist for $<"; exit 1; }
+
+build:
+	mkdir -p build
+
+clean:
+	rm -rf build
+
+.PHONY: test main
+# unit tests of the project's measurements
+test:
+	python3 -m pytest -q tests
+
+# whole generator at typical: one run of the main bench and a plot of its first pulse
+main: all
+	signoff sim signoff/pulsegen.toml main --corner tt
+	python3 scripts/plot_main.py build/signoff/pulsegen.sim.main/spec/main/tt/main_sites.txt doc/main_pulse.png
