@@ -8,7 +8,7 @@ set error_max = 0
 foreach code 16 31 32 63 64 127
   let nominal = 1u * 127 / $code
   let stop = 0.5u + 1.4 * nominal
-  let step = nominal / 500
+  let step = 2n
   set stop = $&stop
   set step = $&step
   alterparam idac_code = $code

@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading the requirements and the
+plan and working concrete cases through it by hand. No simulation was run for the
+review. Each finding below was fixed in the plan before the blocks were drawn.
+The last column names the bench that covers the case. A bench that is still
+pending is listed in ``signoff/pending`` with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A series code switch between each current source and RAMP lets the
+       source drains ride the ramp. Their channel charge adds a constant
+       offset of 80 to 180 ns in the middle range and their Cgd kicks the
+       gate line, so code 16 reads 7 to 16 % short after trim.
+     - high
+     - Cascode steering pair in every unit, conducting side saturated with its
+       gate at VCASC from a replica on IBIAS, so no source drain moves.
+     - trim bench (every corner, 20 mismatch samples), slow bench, main bench
+       (pulses 200 ns apart)
+   * - 2
+     - Slow range at 70 C: 126 off series switches with Vgs = 0 leak 0.1 to
+       2 nA into RAMP against a 1 nA unit current.
+     - high
+     - Steering pair (off side at Vgs of about +1 V) and cdac bottom plates
+       returned to VSTART, so off code switches sit at Vgs = -0.8 V.
+     - slow bench at 70 C, which prints the RAMP leakage
+   * - 3
+     - A legal code change between pulses (127 to 16) moves 111 source drains
+       by about 2 V and kicks the gate line, so the next pulse is 25 % long.
+     - high
+     - Steering pair: a code change moves no source drain.
+     - main bench (127 to 63 to 64 between pulses)
+   * - 4
+     - CPU planned per simulated microsecond: the slow bench would take
+       about 53 core-hours a corner.
+     - high
+     - Plan in time steps, cap the step on quiet ramps, measure the cost per
+       step, mismatch at codes 16, 32 and 64.
+     - CI wall time and cost per step in the README
+   * - 5
+     - Fast range code 127 at ss_hot: an hv comparator on a 20 uA tail and the
+       start path add up to about 14.6 ns against 14 ns.
+     - medium
+     - Comparator tail boosted by 8 x IBIAS, set pulse opens the precharge
+       switch directly, precharge R x C as a lever.
+     - fast bench at every corner, which prints each segment of the chain
+   * - 6
+     - A trigger 1 ns before the trip with a 4 ns set pulse restarts the latch
+       from a half-precharged ramp.
+     - medium
+     - Arm flag, cleared by RUN and returned 20 ns or more after RUN falls.
+     - main bench (triggers just before the trip and just after the end)
+   * - 7
+     - IDAC code 0, or shifters that power up at 0: the ramp has no current and
+       the pulse never ends.
+     - medium
+     - Code 0 holds the latch reset.
+     - main bench (trigger at code 0)
+   * - 8
+     - Trim search with the trigger locked to the 200 MHz clock and a skewed
+       down shifter lands two codes off.
+     - medium
+     - Count on both clock edges, ls_down skew within 0.5 ns, bench periods
+       locked and not locked to the clock.
+     - logic bench (pending, not built yet)
+   * - 9
+     - The model misses about 0.55 pF of fixed RAMP capacitance outside the
+       cdac (4.3 % at middle code 127).
+     - medium
+     - Model term for the fixed RAMP capacitance from the ramp slope at cdac
+       code 0, per-bit currents with RAMP swept.
+     - model bench (pending, not built yet)
+   * - 10
+     - A proportional trim ignores the fixed RAMP capacitance and ends 4 % off
+       at code 127.
+     - medium
+     - Two-point fit width = a x code + b, then the best of the predicted code
+       and its neighbours.
+     - trim bench (prints the trimmed code 127 width)
+   * - 11
+     - The corner budget left out the trim step, and the cdac DNL at 127 to 128
+       equals the mismatch of off-state parasitics of bit 7 against bits 0 to 6.
+     - low
+     - Trim step added to the budget, off-state parasitics matched within
+       31 fF.
+     - capacitance bench of the drawn cdac (pending, no layout yet)
+
+Second review
+-------------
+
+A second reading of the plan against the specification raised three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - An IDAC code change swaps every unit, so 127 cascode gates charged to
+       VDD are switched onto VCASC. If only the replica current pulls VCASC
+       back, the line takes 9 us (middle) to 0.9 ms (slow) to settle, and a
+       pulse triggered 100 ns after the change is several times too long.
+     - high
+     - VCASC is driven by a PMOS source follower that sinks the gate charge,
+       with a MIM capacitor holding the follower gate. A code-to-trigger
+       settling time is specified for each range in the datasheet.
+     - benches/blocks/idac_code_step.sp (63 to 64), main bench (63 to 64,
+       then a trigger)
+   * - 13
+     - No bench checks the absolute fast-range width, so a precharge
+       resistance added to speed up ss_hot shortens every fast pulse unseen.
+       A 50 ohm VSTART source also removes 6 % of the fast width.
+     - medium
+     - The fast bench prints the site width at code 127 and the project's
+       own row ``fast_width`` holds it around 10 ns; the slow bench prints the
+       trimmed code 127 width and ``slow_width`` holds it around 100 us. The
+       VSTART source resistance is limited in the datasheet.
+     - fast and slow benches
+   * - 14
+     - Whole-circuit rows pass with the schematic cdac while the specification
+       holds them with the extracted cdac, so drawn parasitics never reach the
+       binding rows.
+     - medium
+     - Once the cdac is drawn, every whole-circuit bench instantiates the cdac
+       netlist extracted in the same CI run at every corner and fails when it
+       is missing.
+     - pending until the cdac layout exists
