@@ -5,7 +5,7 @@
 
 * trigger times, refined after the first pass
 .param t1=2u t2=4.5u t3=8u t3b=8.9u t3c=9.1u t4a=11u t4b=12.2u
-.param t5=14u t6=16.6u t7=19.5u t8=22.5u
+.param t5=14.5u t6=17.6u t7=21u t8=24.5u
 .param tedge=1n tshort=5n tlong=3u
 .param cdac_code=205
 .csparam vhalf='vdd/2'
@@ -40,9 +40,9 @@ vtrig trig_src 0 pwl(0 0
 + {t8} 0 {t8+tedge} {vdd} {t8+tedge+tshort} {vdd} {t8+2*tedge+tshort} 0)
 rtrig trig_src trig 50
 
-* current code 127, 63 from 13.5 us, 64 from 16.5 us, 0 from 22 us
-vidac_low idac_low_src 0 pwl(0 {vddl} 16.5u {vddl} 16.502u 0)
-vidac6 idac6_src 0 pwl(0 {vddl} 13.5u {vddl} 13.502u 0 16.5u 0 16.502u {vddl} 22u {vddl} 22.002u 0)
+* current code 127, 63 from 14 us, 64 from 17.5 us, 0 from 24 us
+vidac_low idac_low_src 0 pwl(0 {vddl} 17.5u {vddl} 17.502u 0)
+vidac6 idac6_src 0 pwl(0 {vddl} 14u {vddl} 14.002u 0 17.5u 0 17.502u {vddl} 24u {vddl} 24.002u 0)
 ridac0 idac_low_src idac0 1k
 ridac1 idac_low_src idac1 1k
 ridac2 idac_low_src idac2 1k
@@ -61,10 +61,10 @@ vcdac5 cdac5 0 {vddl*(floor(cdac_code/32)-2*floor(cdac_code/64))}
 vcdac6 cdac6 0 {vddl*(floor(cdac_code/64)-2*floor(cdac_code/128))}
 vcdac7 cdac7 0 {vddl*(floor(cdac_code/128)-2*floor(cdac_code/256))}
 
-* site select: 0, 1 at 4 us, 2 at 7.8 us, 3 at 10.5 us, 0 at 13.5 us, 1 at 16.5 us, 2 at 19 us, 3 at 22 us
-vsel0 sel0_src 0 pwl(0 0 4u 0 4.002u {vddl} 7.8u {vddl} 7.802u 0 10.5u 0 10.502u {vddl} 13.5u {vddl} 13.502u 0
-+ 16.5u 0 16.502u {vddl} 19u {vddl} 19.002u 0 22u 0 22.002u {vddl})
-vsel1 sel1_src 0 pwl(0 0 7.8u 0 7.802u {vddl} 13.5u {vddl} 13.502u 0 19u 0 19.002u {vddl})
+* site select: 0, 1 at 4 us, 2 at 7.8 us, 3 at 10.5 us, 0 at 14 us, 1 at 17.5 us, 2 at 20.5 us, 3 at 24 us
+vsel0 sel0_src 0 pwl(0 0 4u 0 4.002u {vddl} 7.8u {vddl} 7.802u 0 10.5u 0 10.502u {vddl} 14u {vddl} 14.002u 0
++ 17.5u 0 17.502u {vddl} 20.5u {vddl} 20.502u 0 24u 0 24.002u {vddl})
+vsel1 sel1_src 0 pwl(0 0 7.8u 0 7.802u {vddl} 14u {vddl} 14.002u 0 20.5u 0 20.502u {vddl})
 rsel0 sel0_src sel0 1k
 rsel1 sel1_src sel1 1k
 
@@ -100,7 +100,7 @@ alterparam t4b = $&t4b_new
 reset
 
 * run the whole sequence
-tran 0.1n 23.5u 0 2n
+tran 0.1n 25.5u 0 2n
 meas tran idle_vdd avg i(vdd) from=3.8u to=4.4u
 meas tran idle_vddl avg i(vddl) from=3.8u to=4.4u
 let idle_ua = (-idle_vdd - idle_vddl - 100n) * 1e6

@@ -1,15 +1,14 @@
 * Slow range, code 1 against code 127
 .include pulse_fixture.spice
+.include trim.ctl
 
-* ramp leakage: current DAC, capacitor DAC and comparator with RAMP held
+* ramp leakage: current DAC at code 0 and capacitor DAC with precharge open, RAMP held
 vhold ramp_hold 0 1.0
 vleak_start vstart_leak 0 0.8
 ileak_bias ibias_leak 0 1n
+cleak_bias ibias_leak 0 2p
 xleak_idac ramp_hold vstart_leak ibias_leak pbias_leak 0 0 0 0 0 0 0 vdd 0 idac
 xleak_cdac ramp_hold vstart_leak 0 0 0 0 0 0 0 0 0 0 cdac
-xleak_bias nbias_leak vdd 0 bias_gen
-xleak_comp ramp_hold vstop reset_leak nbias_leak pbias_leak vdd 0 comparator
-cleak_reset reset_leak 0 10f
 
 .control
 * hold RAMP at two levels for the leakage
@@ -21,7 +20,10 @@ let leak_low = i(vhold)
 alter vhold dc = 1.8
 op
 let leak_high = i(vhold)
-let ramp_leakage_pa = max(abs(leak_low), abs(leak_high)) * 1e12
+let ramp_leakage_pa = abs(leak_low) * 1e12
+if abs(leak_high) > abs(leak_low)
+  let ramp_leakage_pa = abs(leak_high) * 1e12
+end
 print ramp_leakage_pa
 alter vhold dc = 1.0
 

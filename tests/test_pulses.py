@@ -10,7 +10,7 @@ import pulses  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 VDD = 3.3
-TRIGGERS = [2e-6, 4.5e-6, 8e-6, 8.997e-6, 9.01e-6, 11e-6, 12.2e-6, 14e-6, 16.6e-6, 19.5e-6, 22.5e-6]
+TRIGGERS = [2e-6, 4.5e-6, 8e-6, 8.997e-6, 9.01e-6, 11e-6, 12.2e-6, 14.5e-6, 17.6e-6, 21e-6, 24.5e-6]
 # site and width of the pulse that each trigger starts
 PLAN = {0: (0, 1.0e-6), 1: (1, 1.0e-6), 2: (2, 1.0e-6), 5: (3, 1.0e-6), 6: (3, 1.0e-6),
         7: (0, 2.016e-6), 8: (1, 1.984e-6), 9: (2, 1.984e-6)}
@@ -24,7 +24,7 @@ def square(time, start, length, high=VDD, edge=1e-9):
 
 
 def main_signals(plan=PLAN, triggers=TRIGGERS):
-    time = np.linspace(0, 23.5e-6, 470001)
+    time = np.linspace(0, 25.5e-6, 510001)
     sites = [np.zeros_like(time) for _ in range(4)]
     for index, (site, length) in plan.items():
         sites[site] += square(time, triggers[index] + 5e-9, length)
@@ -113,7 +113,7 @@ def test_pulse_on_unselected_site_fails():
 
 def test_missing_trigger_is_an_error():
     time, sites, trigger = main_signals(triggers=TRIGGERS)
-    trigger = trigger * (time < 22e-6)
+    trigger = trigger * (time < 24e-6)
     with pytest.raises(pulses.MeasureError):
         pulses.check_main(time, sites, trigger, VDD)
 

@@ -1,0 +1,113 @@
+Wide-range write-pulse generator
+================================
+
+The generator puts one pulse on a selected device site for each rising edge of
+TRIG. The pulse width is set by a ramp: a 7-bit p-type current DAC charges an
+8-bit MIM capacitor DAC from VSTART upwards, and a hysteretic comparator ends
+the pulse when the ramp crosses VSTOP. The width is
+
+.. math::
+
+   t_{pulse} = \frac{C_{cdac} (V_{STOP} - V_{START})}{code_{IDAC} \, I_{BIAS}} + B
+
+where B collects the constant delays. The capacitor code is the trim: it is set
+once so that middle-range code 127 gives 1 us, and the width is then
+1 us x 127 / code, scaled by the range.
+
+Ranges
+------
+
+=======  ==========  ==========  ==========
+Range    IBIAS       Code 127    Code 1
+=======  ==========  ==========  ==========
+Fast     10 uA       10 ns       1.27 us
+Middle   100 nA      1 us        127 us
+Slow     1 nA        100 us      12.7 ms
+=======  ==========  ==========  ==========
+
+Ports
+-----
+
+==============  =========  ============  =============================================
+Port            Direction  Level         Function
+==============  =========  ============  =============================================
+VDD, VSS        supply     3.0 to 3.6 V  Analog supply and pulse amplitude
+VDDL            supply     1.08-1.32 V   Low side of the level shifters
+TRIG            input      VDD logic     Rising edge starts a pulse
+IBIAS           input      current       Unit current sunk by the bench
+VSTART          input      0.8 V         Ramp start, sinks 127 x IBIAS at all times
+VSTOP           input      1.8 V         Comparator threshold, gate load only
+IDAC[6:0]       input      VDDL logic    Current code, width is proportional to 1/code
+CDAC[7:0]       input      VDDL logic    Capacitor code, the trim
+SEL[1:0]        input      VDDL logic    Site select
+SITE0 to SITE3  output     VDD           Pulse to the device sites, unselected at VSS
+PULSE_LV        output     VDDL logic    Copy of the pulse for the trim logic
+==============  =========  ============  =============================================
+
+Operation
+---------
+
+Between pulses the precharge switch holds RAMP at VSTART and every current DAC
+unit conducts, either into RAMP or into VSTART as its code bit says. A rising
+edge of TRIG makes a set pulse of 2 to 3 ns, which opens the precharge switch
+and sets the pulse latch. The ramp then rises until the comparator trips, which
+resets the latch, closes the precharge switch and ends the pulse. The latch is
+re-armed about 35 ns (tt) after the pulse ends, so an edge during a pulse or
+just after it is ignored. IDAC code 0 holds the latch reset.
+
+You must observe these conditions:
+
+* The trigger period must exceed the width plus 100 ns.
+* Change the codes and SEL only between pulses. After an IDAC code change, wait
+  for the code-to-trigger settling time before the next trigger: 0.5 us in the
+  middle range and 0.3 ms in the slow range (schematic, tt,
+  ``benches/blocks/idac_code_step.sp``). A change from 63 to 64 followed by a
+  trigger 100 ns later gave a width within 0.05 % of the settled one at tt in
+  the main bench.
+* After a range change, start from the new operating point. The bias line
+  settles in up to about 1 ms in the slow range.
+* Drive VSTART from at most 5 ohm. It carries 127 x IBIAS at all times, so its
+  source resistance shifts the ramp start by 1.27 mA x R in the fast range
+  (0.6 % of the width at 5 ohm). The benches use 2 ohm with a 1 nF bypass.
+* Drive VSTOP from at most 100 ohm with its own bypass.
+
+Trim
+----
+
+Trim at the middle range, code 127. Measure the width at two capacitor codes,
+fit width = a x code + b, and keep the best of the predicted code and its two
+neighbours. The typical trimmed code is 193 to 198 at tt (schematic, trim
+bench, 16 mismatch samples).
+
+Changes from the published design
+---------------------------------
+
+The design follows *A 120dB Programmable-Range On-Chip Pulse Generator for
+Characterizing Ferroelectric Devices*, section II, with these changes:
+
+* The published circuit charges the capacitor DAC to VDD and discharges it by
+  the current DAC, so the width follows the supply. Here the ramp starts from
+  the VSTART reference and rises to VSTOP, which keeps the width off the supply.
+* The published current DAC unit is a current source with a series gating
+  switch. Here every unit has a cascode steering pair and always conducts,
+  into RAMP or into VSTART. No source drain moves at the start of a pulse or
+  on a code change, which removes a constant offset of about 100 ns, a
+  code-dependent kick of the gate line and the leakage of off switches at 70 C.
+* The capacitor DAC bottom plates return to VSTART through their code
+  switches, so an off switch sits at Vgs = -0.8 V.
+* The unit bias is 10 uA, 100 nA or 1 nA directly, and the capacitor DAC is
+  sized for a nominal 12.7 pF (code about 203), so the trim has about 20 % of
+  range on each side.
+* The Allstot comparator keeps its NMOS input pair and adds a tail boost of
+  8 x IBIAS, so the fast range gets speed without raising the idle current of
+  the middle range.
+* A reset-dominant latch with an arm flag and a code-0 hold, a tapered driver,
+  a transmission-gate 4:1 site mux, level shifters and a down shifter for the
+  trim logic are added.
+
+Results
+-------
+
+The results, with the corner and the run that made each figure, are in the
+table of the README. Every figure so far is from the schematic with estimated
+wire loads.
