@@ -76,8 +76,8 @@ Trim
 
 Trim at the middle range, code 127. Measure the width at two capacitor codes,
 fit width = a x code + b, and keep the best of the predicted code and its two
-neighbours. The typical trimmed code is 193 to 198 at tt (schematic, trim
-bench, 16 mismatch samples).
+neighbours. The trimmed code is 193 at tt, 189 to 198 over 20 mismatch samples at
+tt and 175 to 215 over the corners (schematic, trim bench in CI).
 
 Changes from the published design
 ---------------------------------

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading the requirements and the
-plan and working concrete cases through it by hand. No simulation was run for the
-review. Each finding below was fixed in the plan before the blocks were drawn.
+The findings below come from reading the requirements and the plan before any
+design work, with concrete cases worked through the plan. No simulation was run
+to find them. Each one was fixed in the plan before the blocks were drawn.
 The last column names the bench that covers the case. A bench that is still
 pending is listed in ``signoff/pending`` with its reason.
 
@@ -98,6 +98,7 @@ Second review
 -------------
 
 A second reading of the plan against the specification raised three more cases.
+The last column names the bench that covers each case, or the open item where the part is not built yet.
 
 .. list-table::
    :header-rows: 1

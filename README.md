@@ -38,7 +38,7 @@ corners are ss_hot (3.0 V, 70 C), ss_cold (3.0 V, 0 C) and ff_cold (3.6 V, 0 C).
 | Supply current between pulses, middle range | 55.6 uA | tt | main | 80 uA |
 | Trimmed width error, middle codes 16 to 127 | 1.20 % | tt | trim | 3 % |
 | Trimmed width error, worst corner | 1.48 % | ss_hot | trim | 3 % |
-| Trimmed width error, worst of 20 mismatch samples | 1.70 % | tt | trim | 4 % |
+| Trimmed width error, worst of 20 mismatch samples | 1.66 % | tt | trim | 4 % |
 | Width error of code 127 before trim | 5.8 % | tt | trim | 10 % (stretch) |
 | Trimmed capacitor code | 193 (175 to 215 over corners) | tt | trim | |
 | Widths at middle codes 16, 32, 64, 127 after trim | 7.842, 3.926, 1.968, 0.998 us | tt | trim | |
@@ -65,7 +65,10 @@ The whole circuit (about 640 MOS devices and 255 MIM units) costs about 20 ms
 of one core for each accepted time step (1003 steps in 21 s, one middle-range
 pulse at tt). The middle-range benches cap the step at 2 ns, so one 1 us pulse
 costs about 1,100 steps. The trim bench runs 17 pulses and takes 6 to 8 minutes
-a run, the main bench 11 pulses in about 5 minutes.
+a run, the main bench 11 pulses in about 5 minutes. The whole CI run of this
+revision (`.ci/run` on a clean clone) took 44 minutes on 8 cores, of which the
+specification check took 39 minutes. The trim bench with its 20 mismatch samples
+is most of it, so a 2-core machine needs a cheaper mismatch run.
 
 ## Use
 
