@@ -33,7 +33,7 @@ rd5 d5s d5 2k
 rd6 d6s d6 2k
 
 * comparator tail boost device as the PBIAS load
-xboost boost pbias vdd vdd sg13_hv_pmos w=96u l=2.6u ng=8 m=1
+xboost boost pbias vdd vdd sg13_hv_pmos w=96u l=2.6u ng=8
 vboost boost 0 1.5
 
 xdac ramp vstart ibias pbias d0 d1 d2 d3 d4 d5 d6 vdd 0 idac
