@@ -159,7 +159,8 @@ def measure_ties(regions, cell, dbu):
 
     say(f"{TIE_RULE}: growing the ties to find the farthest N+ point")
     distance, farthest = tie_distance(nplus, ties, dbu)
-    say(f"{TIE_RULE}: farthest N+ point lies near {place(farthest.bbox(), dbu)}")
+    for polygon in list(farthest.each())[:3]:
+        say(f"{TIE_RULE}: farthest N+ point, {distance * dbu:.3f} um from a tie, lies near {place(polygon.bbox(), dbu)}")
     beyond = nplus - grown(ties, to_dbu(TIE_DISTANCE_UM, dbu))
     for polygon in list(beyond.each())[:LISTED_PLACES]:
         say(f"{TIE_RULE} violation: N+ farther than {TIE_DISTANCE_UM:g} um from a tie at {place(polygon.bbox(), dbu)}")

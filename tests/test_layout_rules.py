@@ -19,9 +19,9 @@ METAL1, METAL2, METAL3, TOPMETAL2 = (8, 0), (10, 0), (30, 0), (134, 0)
 class Drawing:
     """A small layout drawn in um."""
 
-    def __init__(self, top="cdac"):
+    def __init__(self, top="cdac", dbu=0.001):
         self.layout = db.Layout()
-        self.layout.dbu = 0.001
+        self.layout.dbu = dbu
         self.top = self.layout.create_cell(top)
 
     def box(self, layer, x1, y1, x2, y2, cell=None):
@@ -290,6 +290,16 @@ def test_topmetal2_inside_inductor_is_not_wide(tmp_path):
     drawing.box(IND, -5, -5, 20, 85)
     figures, _ = measure(drawing, tmp_path)
     assert figures["wide_space_violations"] == 0
+
+
+def test_coarse_database_unit(tmp_path):
+    drawing = with_strap(tie_bar(Drawing(dbu=0.005)))
+    drawing.nplus(12, 0, 16, 1)
+    pair(drawing, METAL2, 0.5, 0.20, 2.0)
+    figures, _ = measure(drawing, tmp_path)
+    assert figures["substrate_tie_distance_um"] == pytest.approx(15.0, abs=0.01)
+    assert figures["m2_e_space_um"] == pytest.approx(0.20, abs=1e-4)
+    assert figures["wide_space_violations"] == 1
 
 
 # Inputs that cannot be measured
