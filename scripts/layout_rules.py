@@ -122,11 +122,11 @@ def latchup_layers(regions, extent):
     pwell = db.Region(extent) - regions["PWell:block"] - regions["NWell"] - digisub_edge
     nplus = (regions["Activ"] - regions["pSD"] - regions["nSD:block"]) & pwell
     pplus = (regions["Activ"] & regions["pSD"]) & pwell
-    ties = pplus.interacting(regions["Cont"])
+    ties = pplus.overlapping(regions["Cont"])
     return nplus, pplus, ties
 
 
-def tie_distance(nplus, ties, dbu):
+def tie_distance(nplus, ties):
     """Largest distance, in dbu, from a point of nplus to the nearest tie."""
     reach = nplus.bbox() + ties.bbox()
     low, high = 0, int(math.ceil(math.hypot(reach.width(), reach.height()))) + 1
@@ -158,7 +158,7 @@ def measure_ties(regions, cell, dbu):
         return False
 
     say(f"{TIE_RULE}: growing the ties to find the farthest N+ point")
-    distance, farthest = tie_distance(nplus, ties, dbu)
+    distance, farthest = tie_distance(nplus, ties)
     for polygon in list(farthest.each())[:3]:
         say(f"{TIE_RULE}: farthest N+ point, {distance * dbu:.3f} um from a tie, lies near {place(polygon.bbox(), dbu)}")
     beyond = nplus - grown(ties, to_dbu(TIE_DISTANCE_UM, dbu))
