@@ -203,9 +203,11 @@ def measure_spacing(regions, dbu):
             say(f"{rule}: {wide.count()} {layer} areas wider than {wider:g} um have no neighbour within "
                 f"{window:g} um over a run above {run:g} um")
             continue
-        smallest = min(pair.distance() for pair in near.each()) * dbu
+        nearest = min(near.each(), key=lambda pair: pair.distance())
+        smallest = nearest.distance() * dbu
         say(f"{rule}: {layer} ({number}/{datatype}) beside lines wider than {wider:g} um over a run above {run:g} um: "
-            f"smallest space {smallest:.3f} um against {space:g} um, {markers.count()} violations")
+            f"smallest space {smallest:.3f} um against {space:g} um at {place(nearest.bbox(), dbu)}, "
+            f"{markers.count()} violations")
         for marker in list(markers.each())[:LISTED_PLACES]:
             say(f"{rule} violation: {layer} ({number}/{datatype}) space under {space:g} um at {place(marker.bbox(), dbu)}")
         figure(f"{rule.lower().replace('.', '_')}_space_um", smallest)
