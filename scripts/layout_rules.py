@@ -200,7 +200,8 @@ def measure_spacing(regions, dbu):
         markers.merge()
         violations += markers.count()
         if near.is_empty():
-            say(f"{rule}: {wide.count()} {layer} areas wider than {wider:g} um have no neighbour within "
+            plural = "s" if wide.count() != 1 else ""
+            say(f"{rule}: {wide.count()} {layer} area{plural} wider than {wider:g} um, with no neighbour within "
                 f"{window:g} um over a run above {run:g} um")
             continue
         nearest = min(near.each(), key=lambda pair: pair.distance())
