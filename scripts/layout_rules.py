@@ -171,7 +171,8 @@ def measure_ties(regions, cell, dbu):
 
 
 def wide_pairs(metal, wide, distance, run):
-    # Shielding stays off because the wide part shares its edges with the metal, and those edges would hide a neighbour that is wide too
+    # Keep shielding off. The wide part shares its edges with the metal, and with shielding those edges
+    # hide every neighbour that is wide too, so two wide lines would never be checked against each other.
     return metal.separation_check(wide, distance, whole_edges=False, metrics=db.Region.Euclidian,
                                   min_projection=run + 1, shielded=False)
 
