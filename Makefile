@@ -32,3 +32,12 @@ test:
 main: all
 	signoff sim signoff/pulsegen.toml main --corner tt
 	python3 scripts/plot_main.py build/signoff/pulsegen.sim.main/spec/main/tt/main_sites.txt doc/main_pulse.png
+
+.PHONY: layout
+# drawn capacitor DAC from its Magic script
+all: layout
+layout: build/layout/cdac.gds
+build/layout/cdac.gds: layout/cdac.tcl | build
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/cdac.tcl > magic.log 2>&1
+	@test -s $@ || { echo "no layout from layout/cdac.tcl, see build/layout/magic.log"; exit 1; }
