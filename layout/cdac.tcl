@@ -7,13 +7,13 @@
 # turned by 180 degrees about the array centre.
 
 # pitch and unit geometry (um)
-set pitch_x 11.2
+set pitch_x 12.4
 set pitch_y 8.2
 set plate 7.6
 set contact_inset 0.8
 set lane_width 0.3
 set lane_first 7.9
-set lane_step 0.9
+set lane_step 1.0
 set centre_x [expr {(15 * $pitch_x + $plate) / 2.0}]
 set centre_y [expr {(15 * $pitch_y + $plate) / 2.0}]
 
@@ -39,7 +39,7 @@ proc lower_bit {column row} {
 # lane of each bit in the channel beside its column
 proc lane_of {bit} {
     if {$bit <= 3} { return $bit }
-    return 3
+    return 0
 }
 
 # paint a rectangle in um, turned into the upper half when asked
