@@ -41,3 +41,8 @@ build/layout/cdac.gds: layout/cdac.tcl | build
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/cdac.tcl > magic.log 2>&1
 	@test -s $@ || { echo "no layout from layout/cdac.tcl, see build/layout/magic.log"; exit 1; }
+
+.PHONY: layout_picture
+# picture of the drawn capacitor DAC for the documents
+layout_picture: build/layout/cdac.gds
+	python3 scripts/plot_layout.py build/layout/cdac.gds doc/cdac_layout.png

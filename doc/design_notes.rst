@@ -62,6 +62,62 @@ Down-shifter skew
    inverter on VDD now comes first, so the VDDL stage sees sharp edges. The
    skew is within 0.1 ns at every corner (``benches/blocks/ls_down_delay.sp``).
 
+Capacitor DAC layout
+--------------------
+
+Bottom-plate nets split by the slices
+   Each half-column of 8 units has its own 8 switch fingers and no wire to
+   the other half-columns of its bit, so LVS found 16 bottom-plate nets for
+   bit 7 where the schematic had one. The schematic was split into the same
+   32 slices (units and switch width per slice), which keeps the total width
+   of every code switch.
+
+Generator instance reused
+   A second ``magic::gencell`` call with the same instance name changed the
+   capacitor cell into a transistor and failed with "Mos length must be
+   >= 2.00 um". Every kit cell is now generated in its own scratch cell.
+
+Precharge switch offset
+   The precharge vias were first placed 0.46 um off the origin of the
+   generated device, so the drain vias missed the pads and the gate line
+   shorted to a drain. The pads are now placed from the measured geometry of
+   the generated cell.
+
+Guard ring too close to the gates
+   The generator's guard ring around the 2 um fingers failed pSD.j and
+   pSD.j1 (16 each). A separate substrate tie strip is placed 0.9 um below
+   the gates instead.
+
+Generator via pads
+   The generator's Via1 pads (0.2 x 0.44 um) failed M2.d, and they sat
+   0.105 um from the Metal2 gate strap (M2.b). The generator's vias are
+   turned off. Only the drains get a via stack, with 0.75 um tall pads.
+
+Gate vias on the strap
+   The Metal1 gate strap of the generated devices is 0.16 um tall, so the
+   gate Via1 failed V1.c and V1.c1. A Metal1 patch around each gate via
+   fixes both.
+
+Dummy tabs
+   The TopVia1 that ties each dummy bottom plate to its top plate had
+   0.28 um of TopMetal1 enclosure (TV1.d needs 0.42 um). The tabs are
+   0.4 um longer.
+
+Lane coupling and DNL
+   The first extracted array gave 0.665 LSB at the 63 to 64 step
+   (``benches/capacitance.sp``, tt). The single lane of each half-column ran
+   0.3 um from the next column's plates, which coupled neighbouring slices by
+   9.6 fF. Moving that lane next to its own plate and widening the pitch to
+   12.0 um gave 0.32 LSB, now at the 3 to 4 step, because the lanes of bits 1
+   to 3 were 0.3 um apart and added about 6 fF per unit to bits 1 and 2.
+   Lanes 0.7 um apart on a 12.4 um pitch give 0.21 LSB.
+
+Capacitance bench
+   The first runs stopped at "indexing a scalar" and then at "Complex data
+   cannot be used to fill an array of real data", because a control vector
+   named ``frequency`` was shadowed by the frequency vector of the ac plot.
+   Both runs ended without a DNL figure, as they should.
+
 Whole generator
 ---------------
 
