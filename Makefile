@@ -46,3 +46,8 @@ build/layout/cdac.gds: layout/cdac.tcl | build
 # picture of the drawn capacitor DAC for the documents
 layout_picture: build/layout/cdac.gds
 	python3 scripts/plot_layout.py build/layout/cdac.gds doc/cdac_layout.png
+
+.PHONY: step-check
+# each whole-circuit bench at typical with its step cap as set and halved
+step-check: all
+	signoff sim signoff/pulsegen.toml main trim fast slow --corner tt --samples 0 --at step_scale=1,0.5

@@ -1,13 +1,23 @@
 * Fast range code 127 after the middle-range trim
 .include pulse_fixture.spice
-.include trim.ctl
+.include trim_fit.ctl
 
 .control
 alterparam ibias_value = 10u
 alterparam idac_code = 127
 alterparam ttrig = 20n
 reset
-tran 0.01n 80n 0 0.02n
+
+* tail boost of the comparator at the operating point
+op
+let boost_ua = abs(@n.xdut.xcomp.xmb1.nsg13_hv_pmos[ids]) * 1e6
+print boost_ua
+
+let cap = 0.02n * cap_scale
+set cap = $&cap
+tran 0.01n 40n 0 $cap
+let steps = length(time)
+echo "fast pulse in $&steps steps"
 set vsupply = $&vsupply
 let v10 = 0.1 * $vsupply
 let v90 = 0.9 * $vsupply
@@ -33,7 +43,7 @@ print segment_trigger_to_setb_ns segment_setb_to_precharge_open_ns segment_ramp_
 print segment_reset_to_run_ns segment_run_to_site_ns trigger_to_end_ns width_ns
 
 * level and edges at the farthest site
-meas tran site_peak max v(site3) from=20n to=80n
+meas tran site_peak max v(site3) from=20n to=40n
 let site_peak_pct = site_peak / $vsupply * 100
 meas tran edge_rise trig v(site3) val=$v10 rise=1 targ v(site3) val=$v90 rise=1
 meas tran edge_fall trig v(site3) val=$v90 fall=1 targ v(site3) val=$v10 fall=1

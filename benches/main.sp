@@ -10,6 +10,10 @@
 .param cdac_code=205
 .csparam vhalf='vdd/2'
 
+* step cap scale, halved to check that the widths do not depend on the cap
+.param step_scale=1
+.csparam cap_scale={step_scale}
+
 * supplies with source resistance and bypass capacitor
 vdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 0.5
@@ -84,10 +88,12 @@ cpulse_lv pulse_lv 0 20f
 .option method=gear maxord=2 reltol=1e-4 rshunt=1e13
 .control
 set vhalf = $&vhalf
+let cap = 2n * cap_scale
+set cap = $&cap
 save v(site0) v(site1) v(site2) v(site3) v(trig) i(vdd) i(vddl)
 
 * find the trigger-to-end time of the first pulse
-tran 0.1n 3.5u 0 2n
+tran 0.1n 3.5u 0 $cap
 meas tran first_rise when v(site0)=$vhalf rise=1
 meas tran first_end when v(site0)=$vhalf fall=1
 let trigger_to_end = first_end - 2u
@@ -100,7 +106,9 @@ alterparam t4b = $&t4b_new
 reset
 
 * run the whole sequence
-tran 0.1n 25.5u 0 2n
+tran 0.1n 25.5u 0 $cap
+let steps = length(time)
+echo "main sequence in $&steps steps"
 meas tran idle_vdd avg i(vdd) from=3.8u to=4.4u
 meas tran idle_vddl avg i(vddl) from=3.8u to=4.4u
 let idle_ua = (-idle_vdd - idle_vddl - 100n) * 1e6

@@ -2,9 +2,13 @@
 .include ../src/pulsegen.spice
 .include ../src/idac.spice
 
-.param ibias_value=100n idac_code=127 cdac_code=205 ttrig=0.5u
+.param ibias_value=100n idac_code=127 cdac_code=205 ttrig=0.1u
 .csparam vhalf='vdd/2'
 .csparam vsupply='vdd'
+
+* step cap scale, halved to check that the widths do not depend on the cap
+.param step_scale=1
+.csparam cap_scale={step_scale}
 
 * supplies with source resistance and bypass capacitor
 vdd vdd_src 0 {vdd}

@@ -1,55 +1,36 @@
 * Middle-range trim by a two-point fit
+.include trim_fit.ctl
 
 .control
-set vhalf = $&vhalf
-set fit_low = 165
-set fit_high = 205
-alterparam ibias_value = 100n
-alterparam idac_code = 127
-
-* measure code 127 at two capacitor codes
-alterparam cdac_code = $fit_low
+* measure the predicted code
+alterparam cdac_code = $predicted
 reset
-tran 0.1n 2.2u 0 2n
-meas tran w_fit_low trig v(site3) val=$vhalf rise=1 targ v(site3) val=$vhalf fall=1
-set w_fit_low = $&w_fit_low
-alterparam cdac_code = $fit_high
+tran 0.1n 1.25u 0 $cap
+meas tran w_predicted trig v(site3) val=$vhalf rise=1 targ v(site3) val=$vhalf fall=1
+set w_predicted = $&w_predicted
+let steps = length(time)
+echo "predicted cdac $predicted: width $&w_predicted s in $&steps steps"
+
+* try the one neighbour that lies towards 1 us, since the width rises with the code
+let neighbour = $predicted + 1
+if $w_predicted > 1u
+  let neighbour = $predicted - 1
+end
+set neighbour = $&neighbour
+alterparam cdac_code = $neighbour
 reset
-tran 0.1n 2.2u 0 2n
-meas tran w_fit_high trig v(site3) val=$vhalf rise=1 targ v(site3) val=$vhalf fall=1
-set w_fit_high = $&w_fit_high
+tran 0.1n 1.25u 0 $cap
+meas tran w_neighbour trig v(site3) val=$vhalf rise=1 targ v(site3) val=$vhalf fall=1
+set w_neighbour = $&w_neighbour
+let steps = length(time)
+echo "neighbour cdac $neighbour: width $&w_neighbour s in $&steps steps"
 
-* fit width = a x code + b and predict the code for 1 us
-let slope = ($w_fit_high - $w_fit_low) / ($fit_high - $fit_low)
-let offset = $w_fit_low - slope * $fit_low
-let predicted = floor((1u - offset) / slope + 0.5)
-if predicted > 254
-  let predicted = 254
-end
-if predicted < 1
-  let predicted = 1
-end
-set predicted = $&predicted
-let untrimmed_error_signed_pct = ($w_fit_high / 1u - 1) * 100
-let untrimmed_error_pct = abs(untrimmed_error_signed_pct)
-print untrimmed_error_signed_pct untrimmed_error_pct predicted
-
-* keep the best of the predicted code and its neighbours
+* keep the closer of the two
 set trim_code = $predicted
-set trim_error = 1
-foreach delta -1 0 1
-  let candidate = $predicted + $delta
-  set candidate = $&candidate
-  alterparam cdac_code = $candidate
-  reset
-  tran 0.1n 2.2u 0 2n
-  meas tran w_candidate trig v(site3) val=$vhalf rise=1 targ v(site3) val=$vhalf fall=1
-  let candidate_error = abs(w_candidate / 1u - 1)
-  if candidate_error < $trim_error
-    set trim_error = $&candidate_error
-    set trim_code = $candidate
-    set trim_width = $&w_candidate
-  end
+set trim_width = $w_predicted
+if abs($w_neighbour / 1u - 1) < abs($w_predicted / 1u - 1)
+  set trim_code = $neighbour
+  set trim_width = $w_neighbour
 end
 let trimmed_code = $trim_code
 let trimmed_width_us = $trim_width * 1e6

@@ -3,12 +3,18 @@
 .include trim.ctl
 
 .control
-* measure the current codes at the trimmed capacitor code
+* code 127 at the trimmed capacitor code was measured by the trim
+let error_127_pct = ($trim_width / 1u - 1) * 100
+echo "code 127 width_us = $&trimmed_width_us error_code_pct = $&error_127_pct"
 set error_max = 0
-foreach code 16 31 32 63 64 127
+let error_abs = abs(error_127_pct)
+set error_max = $&error_abs
+
+* measure the other current codes at the trimmed capacitor code
+foreach code 16 31 32 63 64
   let nominal = 1u * 127 / $code
-  let stop = 0.5u + 1.4 * nominal
-  let step = 2n
+  let stop = 0.1u + 1.15 * nominal
+  let step = 2n * cap_scale * 127 / $code
   set stop = $&stop
   set step = $&step
   alterparam idac_code = $code
@@ -16,7 +22,9 @@ foreach code 16 31 32 63 64 127
   tran 0.1n $stop 0 $step
   meas tran w_code trig v(site3) val=$vhalf rise=1 targ v(site3) val=$vhalf fall=1
   let error_code_pct = (w_code * $code / 127 / 1u - 1) * 100
-  echo "code $code width_us = $&w_code error_code_pct = $&error_code_pct"
+  let steps = length(time)
+  let width_us = w_code * 1e6
+  echo "code $code width_us = $&width_us error_code_pct = $&error_code_pct steps = $&steps"
   let error_abs = abs(error_code_pct)
   if error_abs > $error_max
     set error_max = $&error_abs

@@ -132,13 +132,39 @@ Supply without a bypass capacitor
    capacitor, as a bench supply does.
 
 Time step at the comparator trip
-   With the step capped at 1 % of the ramp (10 ns in the middle range), the
-   whole circuit stopped with "timestep too small" at some comparator trips,
-   and which trip failed moved with unrelated changes to the deck. The
-   Allstot stage regenerates within about a nanosecond, and a 10 ns step lands
-   deep in the regeneration. The step is now capped at 0.2 % of the ramp in
-   every range, and the decks use gear integration of order 2. No run with the
-   0.2 % cap has failed in this way.
+   With the default tolerances the whole circuit stopped with "Timestep too
+   small" at some comparator trips, in every range, and the node named in the
+   log moved between runs (the bench VDD, an inner gate node of the driver).
+   The Allstot stage approaches its trip slowly: the off-side node X falls by
+   0.6 V over the last 0.7 us of a middle-range code 16 ramp before it
+   regenerates. Its inner nodes hold a few fC and carry picoamperes there, so
+   the default charge tolerance (10 fC) and current tolerance (1 pA) let the
+   step stay at the cap (40 ns) right into the regeneration. Newton then
+   failed at the trip, and once the step had been cut below about 1 fs the
+   charge currents of the large capacitors (1 nF bench bypass, 12 pF RAMP)
+   were lost in rounding, so no smaller step could converge either. A 2 ns
+   cap hid this at 2.5 times the cost. A 10 ns cap without it also shifted
+   the width: the trip came 13 ns early at code 127 (1.3 %).
+
+   The decks and every simulation of the configuration now set
+   ``chgtol=1e-15 abstol=1e-15``, which makes the step follow those nodes, and
+   ``trtol=20``, which stops the tighter charge tolerance from multiplying the
+   steps on every logic edge. Every failing case met so far passes with no
+   cap at all (codes 16 and 127, capacitor codes 165, 193 and 205, tt). The
+   middle range now caps the step at 1 % of the nominal width (10 ns at
+   code 127, 80 ns at code 16) to keep the waveforms readable, and a 1 us
+   pulse costs about 650 to 850 accepted steps. With the step cap or without
+   it, code 16 ends within 0.001 % of the 2 ns-cap width (7.8420 us against
+   7.8419 us) and code 127 within 0.01 % (runs in a scratch folder on the
+   schematic cdac, tt). ``make step-check`` runs each bench with its cap
+   halved.
+
+Wrong width without an error
+   One run with a 5 ns cap and the default tolerances gave 0.851 us at
+   capacitor code 165, where the fit through its neighbours and a run with the
+   tolerances above give 0.858 us. No error was printed. This is the same
+   trip failure without the step collapse, and it is why the tolerances are
+   set for every run and not only where a run stops.
 
 Unbounded tunnel-junction model
    The bench model of the tunnel junction overflowed ``sinh`` during Newton

@@ -54,12 +54,12 @@ C {lab_pin.sym} 700 290 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 660 260 0 0 {name=l27 lab=NBIAS}
 C {lab_pin.sym} 700 260 0 1 {name=l28 lab=VSS}
 T {12 x MN1: 34 uA tail at tt} 720 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1020 260 0 0 {name=MB1 l=3u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 260 0 0 {name=MB1 l=2.6u w=96u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1040 230 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 1040 290 0 1 {name=l30 lab=BOOST}
 C {lab_pin.sym} 1000 260 0 0 {name=l31 lab=PBIAS}
 C {lab_pin.sym} 1040 260 0 1 {name=l32 lab=VDD}
-T {8 DAC units: 8 x IBIAS} 1060 300 0 0 0.2 0.2 {}
+T {8 DAC unit sources (12u/2.6u each): 8 x IBIAS} 1060 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=MB2 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l33 lab=BOOST}
 C {lab_pin.sym} 20 550 0 1 {name=l34 lab=VSS}
