@@ -5,11 +5,11 @@
 * diode-connected reference unit
 * The kit resistor ties the gate line to the reference drain, because a subcircuit
 * cannot join two ports directly. It is about 300 ohm, far below 1/gm of the reference.
-xref IBIAS IBIAS PBIAS VCASC VDD VDD idac_unit
+xref IBIAS IBIAS PBIAS VCASC VOFF VDD idac_unit
 xstrap IBIAS PBIAS VSS rppd w=0.5e-6 l=0.5e-6 b=0
 
-* cascode level and gate drivers
-xbias PBIAS VCASC D0 D1 D2 D3 D4 D5 D6 GR0 GR1 GR2 GR3 GR4 GR5 GR6
+* cascode level, off level and gate drivers
+xbias PBIAS VSTART VCASC VOFF D0 D1 D2 D3 D4 D5 D6 GR0 GR1 GR2 GR3 GR4 GR5 GR6
 + GS0 GS1 GS2 GS3 GS4 GS5 GS6 VDD VSS idac_bias
 
 * bit 0, 1 unit
