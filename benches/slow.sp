@@ -2,37 +2,64 @@
 .include pulse_fixture.spice
 .include trim.ctl
 
-* ramp leakage: current DAC at code 0 and capacitor DAC with precharge open, RAMP held
-vhold ramp_hold 0 1.0
-vleak_start vstart_leak 0 0.8
-ileak_bias ibias_leak 0 1n
-cleak_bias ibias_leak 0 2p
-xleak_idac ramp_hold vstart_leak ibias_leak pbias_leak 0 0 0 0 0 0 0 vdd 0 idac
-xleak_cdac ramp_hold vstart_leak 0 0 0 0 0 0 0 0 0 0 cdac
+* ramp leakage: current DAC, capacitor DAC with the precharge switch open and comparator input
+* RAMP is held at the ground node and the leakage circuit's VSS sits at minus the
+* RAMP level. Held at a nonzero level, the 55 mohm series resistors of the 255
+* cap_cmim units round to a residue of tens of pA, which hides the leakage.
+vleak_ground vss_leak 0 -0.8
+vleak_supply vdd_leak vss_leak {vdd}
+vhold ramp_hold 0 0
+vleak_start vstart_leak vss_leak 0.8
+vleak_stop vstop_leak vss_leak 1.8
+ileak_bias ibias_leak vss_leak 1n
+cleak_bias ibias_leak vss_leak 2p
+vleak_code leak_code_src vss_leak 0
+rleak_code leak_code_src leak_d0 2k
+xleak_idac ramp_hold vstart_leak ibias_leak pbias_leak leak_d0 vss_leak vss_leak vss_leak vss_leak vss_leak vss_leak
++ vdd_leak vss_leak idac
+xleak_cdac ramp_hold vstart_leak vss_leak vss_leak vss_leak vss_leak vss_leak vss_leak vss_leak vss_leak vss_leak
++ vss_leak cdac
+xleak_nbias nbias_leak vdd_leak vss_leak bias_gen
+xleak_comp ramp_hold vstop_leak reset_leak nbias_leak pbias_leak vdd_leak vss_leak comparator
 
 .control
-* hold RAMP at two levels for the leakage
+set vsupply = $&vsupply
+
+* hold RAMP at three levels, current code 0 and 1
 alterparam ibias_value = 1n
 alterparam idac_code = 127
 reset
-op
-let leak_low = i(vhold)
-alter vhold dc = 1.8
-op
-let leak_high = i(vhold)
-let ramp_leakage_pa = abs(leak_low) * 1e12
-if abs(leak_high) > abs(leak_low)
-  let ramp_leakage_pa = abs(leak_high) * 1e12
+set leak_worst = 0
+option abstol=1e-15
+foreach level 0.8 1.0 1.85
+  alter vleak_ground dc = -$level
+  alter vleak_code dc = 0
+  op
+  set ramp_code0 = $&vhold#branch
+  set start_code0 = $&vleak_start#branch
+  alter vleak_code dc = $vsupply
+  op
+  let leak_code0_pa = $ramp_code0 * 1e12
+  let leak_code1_pa = (vhold#branch - ($start_code0 - vleak_start#branch)) * 1e12
+  echo "RAMP at $level V: leakage $&leak_code0_pa pA at code 0, $&leak_code1_pa pA at code 1"
+  let worst_here = max(abs(leak_code0_pa), abs(leak_code1_pa))
+  if worst_here > $leak_worst
+    set leak_worst = $&worst_here
+  end
 end
+let ramp_leakage_pa = $leak_worst
 print ramp_leakage_pa
-alter vhold dc = 1.0
+alter vleak_ground dc = -1.0
+alter vleak_code dc = 0
+option abstol=1e-12
 
 * code 127, about 100 us
-set vhalf = $&vhalf
 alterparam ttrig = 20u
 reset
 tran 1n 180u 0 0.2u
 meas tran w127 trig v(site3) val=$vhalf rise=1 targ v(site3) val=$vhalf fall=1
+let slow_steps127 = length(time)
+print slow_steps127
 set w127 = $&w127
 
 * code 1, about 12.7 ms
@@ -40,6 +67,8 @@ alterparam idac_code = 1
 reset
 tran 1n 18m 0 25u
 meas tran w1 trig v(site3) val=$vhalf rise=1 targ v(site3) val=$vhalf fall=1
+let slow_steps1 = length(time)
+print slow_steps1
 let slow_width127_us = $w127 * 1e6
 let slow_width1_ms = w1 * 1e3
 let ratio_error_signed_pct = (w1 / (127 * $w127) - 1) * 100

@@ -93,6 +93,13 @@ Characterizing Ferroelectric Devices*, section II, with these changes:
   into RAMP or into VSTART. No source drain moves at the start of a pulse or
   on a code change, which removes a constant offset of about 100 ns, a
   code-dependent kick of the gate line and the leakage of off switches at 70 C.
+* The published design gives each source and its switch equal widths. Here
+  the source is 12 um wide (L 2.6 um) and each cascode of the steering pair
+  2 um (L 0.45 um). The source needs at least about 9 um for 30 um2 of gate
+  with Vsd,sat of at most 0.45 V at 10 uA, and a cascode as wide would leak
+  about 100 pA into RAMP from 127 off units at ff, 3.6 V and 70 C, against
+  30 pA. The off cascodes have their gates at a level 0.3 to 0.5 V above their
+  source drains, which a second follower holds near 2.1 V in the slow range.
 * The capacitor DAC bottom plates return to VSTART through their code
   switches, so an off switch sits at Vgs = -0.8 V.
 * The unit bias is 10 uA, 100 nA or 1 nA directly, and the capacitor DAC is
