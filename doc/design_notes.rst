@@ -59,6 +59,17 @@ Reference drain above the source drains
    The idac_startup bench reads 4.4 % in the slow range at tt, which is not
    explained yet.
 
+Code step settling after the source-drain change
+   With the cascode wells on the source drains, the off gates on VOFF and the
+   second follower, the middle-range RAMP current settles to 0.1 % in 6.7 us
+   after a code step from 63 to 64, against 0.4 us before
+   (``benches/blocks/idac_code_step.sp``, tt). The main bench at tt then
+   reads a pulse 100 ns after that step 0.69 % short of the settled one
+   (limit 0.5 %), so pulse_ok is 0. A 20 um MIM capacitor on the divider tap
+   VF made VCASC settle in 0.06 us instead of 0.9 us but left the RAMP current
+   at 6.6 us, so the slow part is elsewhere (PBIAS or the source drains) and is
+   not found yet.
+
 Comparator
 ----------
 
