@@ -1,8 +1,7 @@
 cdac precharge settling after a fast-range pulse
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.param vdd=3.3 temp_c=27
-.temp {temp_c}
+.param vdd=3.3
 .include ../../build/cdac.spice
 
 * supplies and references
@@ -47,5 +46,10 @@ let r_precharge = (v_idle - 0.8) / 1.27m
 let settle_time = t_settle - t_close
 echo "idle level $&v_idle V, precharge resistance $&r_precharge ohm"
 echo "peak $&v_peak V, settles within 1 mV in $&settle_time s"
+
+* figures in their units
+let precharge_ohm = r_precharge
+let settle_ns = settle_time * 1e9
+print precharge_ohm settle_ns
 .endc
 .end

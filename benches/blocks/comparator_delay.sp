@@ -5,7 +5,6 @@
 .include ../../build/comparator.spice
 
 .param vdd=3.3
-.temp 27
 .option method=gear reltol=1e-4
 
 * output load: one hv gate input

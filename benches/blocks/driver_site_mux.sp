@@ -1,8 +1,7 @@
 driver and site mux into 1 pF at the farthest site
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.param vdd=3.3 temp_c=27
-.temp {temp_c}
+.param vdd=3.3
 .include ../../build/driver.spice
 .include ../../build/site_mux.spice
 
@@ -20,6 +19,9 @@ vs1 s1 0 {vdd}
 vs1b s1b 0 0
 
 xdrv run pulse vdd 0 driver
+
+* load current on SITE3 for the output resistance, off in the transient
+iprobe site3 0 dc 0
 
 * PULSE wire to the mux and the down shifter input (estimate)
 cpulse pulse 0 30f
@@ -45,8 +47,7 @@ cw3b far3 0 20f
 cl3 far3 0 1p
 
 .option method=gear reltol=1e-4
-.save v(run) v(pulse) v(far3) v(far0) v(far1) v(far2)
-.tran 5p 40n 0 0.1n
+.save v(vdd) v(run) v(pulse) v(site3) v(far3) v(far0) v(far1) v(far2)
 
 * edges at the selected far site
 .meas tran t10r when v(far3)='0.1*vdd' rise=1
@@ -71,4 +72,20 @@ cl3 far3 0 1p
 .meas tran unselected0 max v(far0)
 .meas tran unselected1 max v(far1)
 .meas tran unselected2 max v(far2)
+
+* figures in their units
+.meas tran site_rise_ns param='site_rise*1e9'
+.meas tran site_fall_ns param='site_fall*1e9'
+.meas tran site_peak_pct param='100*site_peak/vdd'
+.meas tran unselected_pct param='100*max(max(unselected0,unselected1),unselected2)/vdd'
+
+* Hold RUN high and draw 1 mA from SITE3, so the drop gives the driver and gate resistance.
+.control
+tran 5p 40n 0 0.1n
+alter vrun_src dc = 0
+alter iprobe dc = 1m
+op
+let output_ohm = (v(vdd) - v(site3)) / 1m
+print output_ohm
+.endc
 .end

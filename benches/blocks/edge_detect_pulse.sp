@@ -2,8 +2,7 @@ edge detector set pulse width and delay
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.param vdd=3.3 temp_c=27
-.temp {temp_c}
+.param vdd=3.3
 .include ../../build/edge_detect.spice
 
 vdd vdd 0 {vdd}
@@ -40,5 +39,12 @@ xlp2 n2 setb vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1
 .meas tran t_rise2 when v(setb)='vdd/2' rise=2
 .meas tran delay_short param='t_fall2-t_trig2'
 .meas tran width_short param='t_rise2-t_fall2'
+
+* figures in their units
+.meas tran width_long_ns param='width_long*1e9'
+.meas tran width_short_ns param='width_short*1e9'
+.meas tran delay_long_ns param='delay_long*1e9'
+.meas tran delay_short_ns param='delay_short*1e9'
+.meas tran after_fall_pct param='100*min_after_fall/vdd'
 
 .end

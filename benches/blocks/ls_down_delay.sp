@@ -2,8 +2,7 @@ down shifter rise and fall delay
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.param vdd=3.3 vddl=1.2 temp_c=27
-.temp {temp_c}
+.param vdd=3.3 vddl=1.2
 .include ../../build/ls_down.spice
 
 vdd vdd 0 {vdd}
@@ -36,4 +35,9 @@ xln out_load out 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1
 * idle current at both levels
 .meas tran iddl_high avg i(vddl) from=25n to=29n
 .meas tran iddl_low avg i(vddl) from=45n to=49n
+
+* figures in their units
+.meas tran delay_rise_ns param='delay_rise*1e9'
+.meas tran delay_fall_ns param='delay_fall*1e9'
+.meas tran skew_ns param='abs(skew)*1e9'
 .end

@@ -2,8 +2,7 @@ up shifter delay and idle current
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.param vdd=3.3 vddl=1.2 temp_c=27
-.temp {temp_c}
+.param vdd=3.3 vddl=1.2
 .include ../../build/ls_up.spice
 
 vdd vdd 0 {vdd}
@@ -41,4 +40,11 @@ xln outb_load outb 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
 .meas tran iddl_high avg i(vddl) from=45n to=55n
 .meas tran idd_low avg i(vdd) from=95n to=105n
 .meas tran iddl_low avg i(vddl) from=95n to=105n
+
+* figures in their units
+.meas tran delay_rise_ns param='delay_rise*1e9'
+.meas tran delay_fall_ns param='delay_fall*1e9'
+.meas tran out_high_pct param='100*out_high/vdd'
+.meas tran out_low_pct param='100*out_low/vdd'
+.meas tran static_na param='1e9*max(max(abs(idd_high),abs(idd_low)),max(abs(iddl_high),abs(iddl_low)))'
 .end
