@@ -46,3 +46,27 @@ build/layout/cdac.gds: layout/cdac.tcl | build
 # picture of the drawn capacitor DAC for the documents
 layout_picture: build/layout/cdac.gds
 	python3 scripts/plot_layout.py build/layout/cdac.gds doc/cdac_layout.png
+
+.PHONY: crossings
+# shortest block benches at the crossing corners, then doc/crossings.rst
+CROSSINGS_CONFIG := benches/crossings.toml
+CROSSINGS_CORNERS := tt ss_cold ff_hot ss_bcs ff_wcs
+CROSSINGS_BLOCKS := ls_up ls_down edge_detect pulse_latch bias_gen comparator cdac driver
+# whole-generator benches and their corners; add slow with CROSSINGS_WHOLE="fast slow"
+CROSSINGS_WHOLE ?= fast
+CROSSINGS_WHOLE_CORNERS := ss_bcs ff_wcs
+CROSSINGS_JOBS ?= 2
+crossings: $(NETLISTS)
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	git rev-parse --short HEAD > build/crossings/revision
+	git status --porcelain --untracked-files=no > build/crossings/changes
+	date -u '+%Y-%m-%d %H:%M UTC' > build/crossings/started
+	date +%s > build/crossings/started_seconds
+	for bench in $(CROSSINGS_WHOLE); do for corner in $(CROSSINGS_WHOLE_CORNERS); do \
+	  echo "$(CROSSINGS_CONFIG) $$bench $$corner"; done; done > build/crossings/plan
+	for corner in $(CROSSINGS_CORNERS); do for bench in $(CROSSINGS_BLOCKS); do \
+	  echo "$(CROSSINGS_CONFIG) $$bench $$corner"; done; done >> build/crossings/plan
+	xargs -P $(CROSSINGS_JOBS) -L 1 bash scripts/crossings_run.sh < build/crossings/plan
+	date +%s > build/crossings/finished_seconds
+	python3 scripts/crossings_table.py $(CROSSINGS_CONFIG) build/crossings doc/crossings.rst
