@@ -110,22 +110,26 @@ def read_status(path, labels):
     return found
 
 
-def solver_failures(folder):
-    """Solver failure messages found in the ngspice logs under a folder."""
-    found = []
+def scan_logs(folder):
+    """Solver failures, ngspice errors and gmin stepping in the ngspice logs under a folder."""
+    failures, errors, stepped = [], [], 0
     for base, _, files in sorted(os.walk(folder)):
         for name in sorted(files):
             if name != "run.log":
                 continue
-            text = open(os.path.join(base, name), errors="replace").read().lower()
-            found += [message for message in SOLVER_FAILURES if message in text]
-    return sorted(set(found))
+            text = open(os.path.join(base, name), errors="replace").read()
+            lower = text.lower()
+            failures += [message for message in SOLVER_FAILURES if message in lower]
+            errors += [line.strip() for line in text.splitlines() if line.strip().lower().startswith("error")]
+            stepped += lower.count("starting dynamic gmin stepping")
+    return sorted(set(failures)), list(dict.fromkeys(errors)), stepped
 
 
 def read_run(runs, bench, corner, labels):
     """Outcome of one run: exit status, seconds, values, statuses and faults."""
     folder = os.path.join(runs, bench, corner)
-    run = {"folder": folder, "exit": None, "seconds": None, "values": {}, "status": {}, "faults": [], "solver": []}
+    run = {"folder": folder, "exit": None, "seconds": None, "values": {}, "status": {}, "faults": [], "solver": [],
+           "errors": [], "gmin": 0}
     try:
         run["exit"] = int(read_lines(os.path.join(folder, "exit_status"))[0])
         run["seconds"] = int(read_lines(os.path.join(folder, "seconds"))[0])
@@ -150,7 +154,7 @@ def read_run(runs, bench, corner, labels):
     if not os.path.isdir(logs):
         run["faults"].append("no ngspice log")
     if os.path.isdir(logs):
-        run["solver"] = solver_failures(logs)
+        run["solver"], run["errors"], run["gmin"] = scan_logs(logs)
     return run
 
 
@@ -231,12 +235,15 @@ def write_document(config_path, runs, target):
     lines += [
         "The sign-off corners put slow devices with the low supply and the worst-case "
         "passives, and fast devices with the high supply and the best-case passives. "
-        "The ranges of the specification also allow the other pairings. Each block's "
-        "shortest testbench runs once at each of these crossings, with the typical corner "
-        "as a reference, and each block is held to its budget in the plan of the "
-        "architecture. The whole generator runs in the fast range at the two crossings "
-        "of passives against transistors. These runs are outside CI, and this page is "
-        "their record, failures included.", ""]
+        "The ranges of the specification also allow other pairings, and these crossings "
+        "are run here: slow devices when cold (ss_cold), fast devices when hot at the low "
+        "supply (ff_hot), and passives against transistors (ss_bcs, ff_wcs). The typical "
+        "corner is run as a reference. ss_cold is also a sign-off corner, but there only "
+        "the whole generator runs.", "",
+        "Each block's shortest testbench runs once at every corner, and each block is held "
+        "to its budget in the plan of the architecture. The whole generator runs in the fast "
+        "range at the two crossings of passives against transistors. These runs are outside "
+        "CI, and this page is their record, failures included.", ""]
 
     # corners
     lines += ["Corners", "-------", ""]
@@ -257,8 +264,8 @@ def write_document(config_path, runs, target):
               f"``{revision}``{dirty}. The whole run took {duration}. Every bench ran through "
               f"``signoff sim {config_path} BENCH --corner NAME --samples 0`` on one ngspice thread. "
               "Every figure is schematic: the leaf cells are the netlists of their xschem schematics "
-              "with the estimated wire loads of the decks, and none comes from an extracted layout "
-              f"(values.csv names the netlists {', '.join(netlists) or 'nowhere'}).", "",
+              "with the estimated wire loads of the decks, and none comes from an extracted layout. "
+              f"signoff marks their netlists as {', '.join(repr(name) for name in netlists) or 'nothing'}.", "",
               "A cell reads failed where the run left no value, where the row was not measured, or "
               "where the ngspice log reports " + ", ".join(f"'{message}'" for message in SOLVER_FAILURES)
               + ", because a failed operating point silently becomes a transient one.", "",
@@ -296,24 +303,31 @@ def write_document(config_path, runs, target):
     lines += ["Failures", "--------", ""]
     for bench, corner in plan:
         run = results[bench, corner]
-        for fault in run["faults"] + [f"ngspice log reports '{message}'" for message in run["solver"]]:
+        for fault in (run["faults"] + [f"ngspice log reports '{message}'" for message in run["solver"]]
+                      + [f"ngspice log reports '{error}'" for error in run["errors"]]):
             failures.append(f"{bench} at {corner}: {fault} (``{run['folder']}``)")
     if failures:
-        lines += ["These rows were missed or failed:", ""] + [f"* {failure}" for failure in failures]
+        lines += ["These rows and runs were missed or failed:", ""] + [f"* {failure}" for failure in failures]
     else:
         lines += ["Every row was met at every corner where its bench ran, and no log reports a solver failure."]
     lines += [""]
 
     # runs
     lines += ["Runs", "----", "",
-              "Each run keeps its deck, log and the signoff table in its folder.", ""]
+              "Each run keeps its deck, log and the signoff table in its folder. The operating point "
+              "column counts the analyses whose operating point needed gmin stepping, which then "
+              "completed. This is not a failure, but it shows where Newton iteration alone did not "
+              "converge.", ""]
     body = []
     for bench, corner in plan:
         run = results[bench, corner]
         solver = ", ".join(run["solver"]) or "none"
+        stepping = f"gmin stepping in {run['gmin']}" if run["gmin"] else "direct"
         body.append([bench, corner, "no record" if run["exit"] is None else str(run["exit"]),
-                     "" if run["seconds"] is None else str(run["seconds"]), solver, f"``{run['folder']}``"])
-    lines += list_table(["Bench", "Corner", "Exit status", "Seconds", "Solver failures", "Folder"], body)
+                     "" if run["seconds"] is None else str(run["seconds"]), stepping, solver,
+                     str(len(run["errors"])), f"``{run['folder']}``"])
+    lines += list_table(["Bench", "Corner", "Exit status", "Seconds", "Operating point", "Solver failures",
+                         "ngspice errors", "Folder"], body)
     lines += [""]
 
     # what was left out
@@ -325,7 +339,7 @@ def write_document(config_path, runs, target):
         elif len(planned[bench]) < len(names):
             missing = [corner for corner in names if corner not in planned[bench]]
             notes.append(f"The {bench} bench ran only at {', '.join(planned[bench])}, "
-                         f"not at {', '.join(missing)}.")
+                         f"and not at {', '.join(missing)}.")
     lines += [f"* {note}" for note in notes] + [""]
 
     # wrap the paragraphs, leaving tables and lists alone

@@ -26,16 +26,20 @@ def run(case):
     return status, target.read_text() if target.exists() else ""
 
 
-def cells(text, row):
-    """Cells of one row of the results table."""
+def cells(text, row, second=None):
+    """Cells after the first of a table row, found by its first and second cells."""
     lines = text.splitlines()
-    start = lines.index(f"   * - {row}")
-    found = []
-    for line in lines[start + 1:]:
-        if not line.startswith("     - "):
-            break
-        found.append(line[7:])
-    return found
+    for start, line in enumerate(lines):
+        if line != f"   * - {row}":
+            continue
+        found = []
+        for following in lines[start + 1:]:
+            if not following.startswith("     - "):
+                break
+            found.append(following[7:])
+        if second is None or found[0] == second:
+            return found
+    raise AssertionError(f"no table row {row} {second or ''}")
 
 
 def test_known_table(case):
@@ -77,6 +81,25 @@ def test_timestep_fails(case):
     status, text = run(case)
     assert status == 1
     assert "failed (timestep too small)" in cells(text, "rearm_delay")[2]
+
+
+def test_ngspice_error_fails(case):
+    log = case / "runs" / "edge_detect" / "tt" / "signoff" / "spec" / "edge_detect" / "tt" / "run.log"
+    log.write_text(log.read_text() + "Error: measure  run_rise2  when(WHEN) : out of interval\n")
+    status, text = run(case)
+    assert status == 1
+    assert cells(text, "set_pulse_long")[2] == "2.552 met"
+    assert "edge_detect at tt: ngspice log reports 'Error: measure run_rise2 when(WHEN) : out of interval'" \
+        in " ".join(text.split())
+
+
+def test_gmin_stepping_is_counted(case):
+    log = case / "runs" / "edge_detect" / "ss_cold" / "signoff" / "spec" / "edge_detect" / "ss_cold" / "run.log"
+    log.write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n" * 2)
+    status, text = run(case)
+    assert status == 1
+    assert cells(text, "edge_detect", "ss_cold")[1:6] == ["1", "3", "gmin stepping in 2", "none", "0"]
+    assert cells(text, "edge_detect", "tt")[1:6] == ["0", "2", "direct", "none", "0"]
 
 
 def test_missing_values_fails(case):
