@@ -86,6 +86,15 @@ Run the tests of the project's own measurements:
 
     make test
 
+Run each block's shortest testbench at the crossing corners of the supply,
+temperature and passive ranges, and the fast range of the whole generator at the
+two passive crossings, then write the record `doc/crossings.rst`:
+
+    make crossings
+
+It runs outside CI, two simulations at a time, in about 6 minutes.
+`make crossings CROSSINGS_WHOLE="fast slow"` adds the slow range.
+
 `make` alone netlists every schematic into `build/`. CI (`.ci/run`) netlists
 from source, runs `signoff run` on every configuration in `signoff/`, prints
 `signoff/pending` and runs `make test`.
@@ -96,8 +105,8 @@ from source, runs `signoff run` on every configuration in `signoff/`, prints
 |---|---|
 | xschem/ | Leaf cells, one schematic each |
 | src/ | Current DAC and top level in SPICE, with estimated wire loads |
-| benches/ | Decks of the specification rows, bench models of the site devices |
-| benches/blocks/ | Block testbenches used while sizing, run by hand |
-| scripts/ | Pulse measurement of the main bench and its plot |
+| benches/ | Decks of the specification rows, bench models of the site devices, the crossing configuration |
+| benches/blocks/ | Block testbenches used while sizing, run by hand and by `make crossings` |
+| scripts/ | Pulse measurement of the main bench and its plot, the crossing runs and their table |
 | signoff/ | Sign-off configuration, locked limits and the list of open items |
 | tests/ | Tests of the measurements, test cases and planted faults |
