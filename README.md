@@ -92,7 +92,9 @@ two passive crossings, then write the record `doc/crossings.rst`:
 
     make crossings
 
-It runs outside CI, two simulations at a time, in about 6 minutes.
+It runs outside CI, two simulations at a time, in about 5 minutes. It writes
+the record whatever the runs gave, and then fails if a row was missed or a run
+failed.
 `make crossings CROSSINGS_WHOLE="fast slow"` adds the slow range.
 
 `make` alone netlists every schematic into `build/`. CI (`.ci/run`) netlists
