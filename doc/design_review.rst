@@ -138,4 +138,6 @@ The last column names the bench that covers each case, or the open item where th
      - Once the cdac is drawn, every whole-circuit bench instantiates the cdac
        netlist extracted in the same CI run at every corner and fails when it
        is missing.
-     - pending until the cdac layout exists
+     - main, trim, fast and slow benches: the cdac is simulated from
+       ``build/layout/cdac.gds``, extracted in the same run. With that file
+       removed, every row of the fast bench reads "not measured".
