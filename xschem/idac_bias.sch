@@ -106,12 +106,13 @@ C {lab_pin.sym} 1320 200 0 1 {name=l46 lab=VCASC}
 T {second follower: whichever gate is lower sets VCASC,} 1280 245 0 0 0.2 0.2 {}
 T {so VF caps the source drains near 2.1 V at 3.6 V in the slow range} 1280 265 0 0 0.2 0.2 {}
 T {while the VDD path rules in the fast range at 3.0 V} 1280 285 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=M12 l=2.6u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=M12 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} -20 400 0 0 {name=l48 lab=PBIAS}
 C {lab_pin.sym} 20 430 0 1 {name=l49 lab=VOFF}
 C {lab_pin.sym} 20 400 0 1 {name=l50 lab=VDD}
-T {unit source copy for the off level} -20 445 0 0 0.2 0.2 {}
+T {small copy of the unit source for the off level: 2u x 1u keeps its} -20 445 0 0 0.2 0.2 {}
+T {gate charge off PBIAS when VOFF sags at a code change} -20 465 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 400 0 0 {name=M13 l=5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 370 0 1 {name=l51 lab=VOFF}
 C {lab_pin.sym} 240 400 0 0 {name=l52 lab=XO}
@@ -125,10 +126,11 @@ C {lab_pin.sym} 500 400 0 0 {name=l56 lab=VCASC}
 C {lab_pin.sym} 540 430 0 1 {name=l57 lab=VCASC}
 C {lab_pin.sym} 540 400 0 1 {name=l58 lab=XO}
 T {cascode replica: XO copies the source drain of a unit} 500 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 400 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 400 0 0 {name=C2 model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 370 0 1 {name=l59 lab=VOFF}
 C {lab_pin.sym} 780 430 0 1 {name=l60 lab=VSS}
-T {cmim 20u square: supplies the gate charge of a turn-off} 760 445 0 0 0.2 0.2 {}
+T {cmim 45u square: supplies the gate charge of 127 turn-offs} 760 445 0 0 0.2 0.2 {}
+T {with a sag near 0.1 V} 760 465 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 400 0 0 {name=M15 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 370 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 1020 400 0 0 {name=l62 lab=D0}
@@ -381,3 +383,7 @@ C {lab_pin.sym} 760 1800 0 0 {name=l226 lab=D6}
 C {lab_pin.sym} 800 1830 0 1 {name=l227 lab=VCASC}
 C {lab_pin.sym} 800 1800 0 1 {name=l228 lab=VDD}
 T {PMOS pass to VCASC} 760 1845 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 200 0 0 {name=C3 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 170 0 1 {name=l229 lab=VF}
+C {lab_pin.sym} 1560 230 0 1 {name=l230 lab=VSS}
+T {cmim 30u square: holds VF when VCASC is kicked through Cgs of M11} 1540 245 0 0 0.2 0.2 {}
