@@ -27,7 +27,7 @@ rd5 vdd d5 2k
 rd6 vdd d6 2k
 
 * comparator tail boost on PBIAS
-xboost boost pbias vdd vdd sg13_hv_pmos w=80u l=3u ng=8
+xboost boost pbias vdd vdd sg13_hv_pmos w=96u l=2.6u ng=8
 xboost_mirror boost boost 0 0 sg13_hv_nmos w=10u l=1u ng=2
 
 xdac ramp vstart ibias pbias d0 d1 d2 d3 d4 d5 d6 vdd 0 idac
