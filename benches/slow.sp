@@ -1,6 +1,6 @@
 * Slow range, code 1 against code 127
 .include pulse_fixture.spice
-.include trim.ctl
+.include trim_fit.ctl
 
 * ramp leakage: current DAC, capacitor DAC with the precharge switch open and comparator input
 * RAMP is held at the ground node and the leakage circuit's VSS sits at minus the
@@ -51,12 +51,22 @@ let ramp_leakage_pa = $leak_worst
 print ramp_leakage_pa
 alter vleak_ground dc = -1.0
 alter vleak_code dc = 0
-option abstol=1e-12
+
+* tighten the tolerances for the slow pulses
+* At 0.2 % of the ramp per step the comparator is crossed quasi-statically, and with the
+* default charge and current tolerances the step stays at its cap into the regenerative
+* flip, where Newton fails and every cut fails again. These tolerances let the step
+* follow the few fC on the comparator's inner nodes before the flip.
+option chgtol=1e-16 abstol=1e-15
+let cap127 = 0.2u * cap_scale
+let cap1 = 25u * cap_scale
+set cap127 = $&cap127
+set cap1 = $&cap1
 
 * code 127, about 100 us
 alterparam ttrig = 20u
 reset
-tran 1n 180u 0 0.2u
+tran 1n 180u 0 $cap127
 meas tran w127 trig v(site3) val=$vhalf rise=1 targ v(site3) val=$vhalf fall=1
 let slow_steps127 = length(time)
 print slow_steps127
@@ -65,7 +75,7 @@ set w127 = $&w127
 * code 1, about 12.7 ms
 alterparam idac_code = 1
 reset
-tran 1n 18m 0 25u
+tran 1n 18m 0 $cap1
 meas tran w1 trig v(site3) val=$vhalf rise=1 targ v(site3) val=$vhalf fall=1
 let slow_steps1 = length(time)
 print slow_steps1
