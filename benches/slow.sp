@@ -30,7 +30,11 @@ alterparam ibias_value = 1n
 alterparam idac_code = 127
 reset
 set leak_worst = 0
-option abstol=1e-15
+
+* resolve fA without stalling the operating point
+* With abstol=1e-15 the whole circuit at 1 nA and 70 C failed gmin and source
+* stepping at the second RAMP level. 10 fA gives the same leakage figures.
+option abstol=1e-14
 foreach level 0.8 1.0 1.85
   alter vleak_ground dc = -$level
   alter vleak_code dc = 0

@@ -61,14 +61,33 @@ Reference drain above the source drains
 
 Code step settling after the source-drain change
    With the cascode wells on the source drains, the off gates on VOFF and the
-   second follower, the middle-range RAMP current settles to 0.1 % in 6.7 us
+   second follower, the middle-range RAMP current settled to 0.1 % in 6.7 us
    after a code step from 63 to 64, against 0.4 us before
-   (``benches/blocks/idac_code_step.sp``, tt). The main bench at tt then
-   reads a pulse 100 ns after that step 0.69 % short of the settled one
-   (limit 0.5 %), so pulse_ok is 0. A 20 um MIM capacitor on the divider tap
-   VF made VCASC settle in 0.06 us instead of 0.9 us but left the RAMP current
-   at 6.6 us, so the slow part is elsewhere (PBIAS or the source drains) and is
-   not found yet.
+   (``benches/blocks/idac_code_step.sp``, tt), and the main bench read a pulse
+   100 ns after that step 0.69 % short of the settled one. The operating
+   points showed three causes, all ending on PBIAS, where 1 mV is 2.7 % of
+   the unit current at 100 nA and the gate line of 128 units recovers with a
+   time constant near 4 us:
+
+   * The falling gates kicked VCASC by 0.5 V. VF, which sets VCASC at tt in
+     the middle range, has no low-impedance source and rode up by 0.29 V
+     through Cgs of its follower. VCASC then undershot by 15 mV for about
+     1 us, and every source drain followed it, which moved PBIAS through the
+     Cgd of 127 sources.
+   * The rising gates pulled VOFF down by 0.35 V. The unit source copy that
+     refreshes VOFF sits in triode at 100 nA, with about half of its 31 um2 of gate
+     coupled to VOFF, so the sag moved PBIAS by about 0.1 mV.
+   * While VOFF recovered, its slope reached RAMP through the off cascodes.
+
+   A 30 um MIM capacitor holds VF, the VOFF capacitor is 45 um square, and the
+   VOFF source copy is 2u x 1u instead of 12u x 2.6u. The RAMP current is then
+   0.23 % high 0.2 us after the step, 0.12 % high after 2 us and settles to
+   0.1 % in 2.7 us (tt). Moving the VSTART-side cascode well to VDD changed
+   nothing measurable, so it stays on the source drain. A shorter copy
+   (2u x 0.45u) recovered faster but carries several unit currents, which
+   lifts VOFF and raised the leakage to 32.6 pA at ff, 3.6 V and 70 C. The
+   2u x 1u copy gives 20.4 pA there, the worst of codes 0 and 1 with RAMP at
+   0.8, 1.0 and 1.85 V (``benches/blocks/idac_leak.sp``).
 
 Comparator
 ----------
