@@ -13,7 +13,7 @@ op
 let boost_ua = abs(@n.xdut.xcomp.xmb1.nsg13_hv_pmos[ids]) * 1e6
 print boost_ua
 
-let cap = 0.02n * cap_scale
+let cap = 0.1n * cap_scale
 set cap = $&cap
 tran 0.01n 40n 0 $cap
 let steps = length(time)

@@ -14,7 +14,7 @@ set error_max = $&error_abs
 foreach code 16 31 32 63 64
   let nominal = 1u * 127 / $code
   let stop = 0.1u + 1.15 * nominal
-  let step = 2n * cap_scale * 127 / $code
+  let step = 10n * cap_scale * 127 / $code
   set stop = $&stop
   set step = $&step
   alterparam idac_code = $code

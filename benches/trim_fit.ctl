@@ -2,7 +2,7 @@
 
 .control
 set vhalf = $&vhalf
-let cap = 2n * cap_scale
+let cap = 10n * cap_scale
 set cap = $&cap
 set fit_low = 165
 set fit_high = 205

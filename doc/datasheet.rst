@@ -58,14 +58,19 @@ just after it is ignored. IDAC code 0 holds the latch reset.
 You must observe these conditions:
 
 * The trigger period must exceed the width plus 100 ns.
-* Change the codes and SEL only between pulses. After an IDAC code change, wait
-  for the code-to-trigger settling time before the next trigger: 0.5 us in the
-  middle range and 0.3 ms in the slow range (schematic, tt,
-  ``benches/blocks/idac_code_step.sp``). A change from 63 to 64 followed by a
-  trigger 100 ns later gave a width within 0.05 % of the settled one at tt in
-  the main bench.
-* After a range change, start from the new operating point. The bias line
-  settles in up to about 1 ms in the slow range.
+* Change the codes and SEL only between pulses. After an IDAC code change,
+  wait for the code-to-trigger settling time before the next trigger. In the
+  middle range the RAMP current is within 0.1 % of its final value 2.7 us
+  after a change from 63 to 64 (schematic, tt,
+  ``benches/blocks/idac_code_step.sp``), and a trigger 100 ns after that
+  change gave a width 0.09 % short of the settled one in the main bench at
+  tt. In the slow range the same step took 0.85 ms to 0.1 % before the
+  off-level node VOFF was given its present hold capacitor, and it has not
+  been measured since, so allow 1 ms.
+* After a range change, start from the new operating point. From the fast to
+  the slow range the bias line settles to 1 % in 1.8 ms at tt and 2.2 ms at
+  ss_hot (block simulation of the current DAC), and from slow to fast in
+  2 us.
 * Drive VSTART from at most 5 ohm. It carries 127 x IBIAS at all times, so its
   source resistance shifts the ramp start by 1.27 mA x R in the fast range
   (0.6 % of the width at 5 ohm). The benches use 2 ohm with a 1 nF bypass.

@@ -192,39 +192,48 @@ Supply without a bypass capacitor
    capacitor, as a bench supply does.
 
 Time step at the comparator trip
-   With the default tolerances the whole circuit stopped with "Timestep too
-   small" at some comparator trips, in every range, and the node named in the
-   log moved between runs (the bench VDD, an inner gate node of the driver).
-   The Allstot stage approaches its trip slowly: the off-side node X falls by
-   0.6 V over the last 0.7 us of a middle-range code 16 ramp before it
-   regenerates. Its inner nodes hold a few fC and carry picoamperes there, so
-   the default charge tolerance (10 fC) and current tolerance (1 pA) let the
-   step stay at the cap (40 ns) right into the regeneration. Newton then
-   failed at the trip, and once the step had been cut below about 1 fs the
-   charge currents of the large capacitors (1 nF bench bypass, 12 pF RAMP)
-   were lost in rounding, so no smaller step could converge either. A 2 ns
-   cap hid this at 2.5 times the cost. A 10 ns cap without it also shifted
-   the width: the trip came 13 ns early at code 127 (1.3 %).
+   With the extracted cdac, a 2 ns step cap (0.2 % of the ramp) no longer
+   held: the whole circuit stopped with "Timestep too small" at some trips or
+   about 30 ns after them, where the arm flag returns, and the node named in
+   the log moved between runs (the bench VDD, the driver's stage 3 output, an
+   inner gate node of the driver). Each of these events ends in a
+   regenerative flip (the Allstot stage, the pulse latch, the arm latch). The
+   Allstot stage approaches its trip slowly: its node X falls by 0.6 V over
+   the last 0.7 us of a code 16 ramp. The truncation-error control left the
+   step at the cap right into the flip, Newton failed there, and every cut by
+   8 failed too until the step collapsed.
 
-   The decks and every simulation of the configuration now set
-   ``chgtol=1e-15 abstol=1e-15``, which makes the step follow those nodes, and
-   ``trtol=20``, which stops the tighter charge tolerance from multiplying the
-   steps on every logic edge. Every failing case met so far passes with no
-   cap at all (codes 16 and 127, capacitor codes 165, 193 and 205, tt). The
-   middle range now caps the step at 1 % of the nominal width (10 ns at
-   code 127, 80 ns at code 16) to keep the waveforms readable, and a 1 us
-   pulse costs about 650 to 850 accepted steps. With the step cap or without
-   it, code 16 ends within 0.001 % of the 2 ns-cap width (7.8420 us against
-   7.8419 us) and code 127 within 0.01 % (runs in a scratch folder on the
-   schematic cdac, tt). ``make step-check`` runs each bench with its cap
-   halved.
+   Nine pulses of the trim (code 127 at capacitor codes 165, 187, 188 and
+   205, and codes 16, 31, 32, 63 and 64 at 188, tt, extracted cdac) were run
+   with each remedy. Failures out of nine:
+
+   ==========================================  ========  ===============
+   Integration and tolerances                  Failures  Accepted steps
+   ==========================================  ========  ===============
+   gear order 2, 2 ns cap                      3         1,000 to 1,240
+   trapezoidal, 2 ns cap                       4         730 to 1,090
+   backward Euler, 2 ns and 10 ns cap          0         2,700 to 3,270
+   gear order 2, trtol=1, 2 ns cap             0         1,600 to 1,740
+   gear order 2, trtol=1, 10 ns cap            0         1,170 to 1,210
+   ==========================================  ========  ===============
+
+   Tighter charge and current tolerances (chgtol 1e-15 or 1e-16, abstol
+   1e-15) and gmin of 1e-15 each cured some of these trips and failed others.
+   With the default trtol of 7, the local error estimate lets the step grow
+   while the slow approach looks smooth. ``trtol=1`` makes the step follow
+   the acceleration before the flip. Every simulation of the configuration
+   now runs gear order 2 with ``trtol=1``, and the middle range caps the step
+   at 1 % of the nominal width (10 ns at code 127, 80 ns at code 16). The
+   widths of the nine pulses agree within 0.01 % across the passing rows of
+   the table. ``make step-check`` runs each bench with its cap halved.
 
 Wrong width without an error
-   One run with a 5 ns cap and the default tolerances gave 0.851 us at
-   capacitor code 165, where the fit through its neighbours and a run with the
-   tolerances above give 0.858 us. No error was printed. This is the same
-   trip failure without the step collapse, and it is why the tolerances are
-   set for every run and not only where a run stops.
+   A trial with trtol=20 and a 10 ns cap gave a width 1.4 % short at
+   capacitor code 165 (0.875 us where a 1 ns cap gives 0.8875 us), with no
+   error printed, because the trip came early inside a coarse step. A
+   setting that lets a run finish is therefore not enough: the widths of the
+   table above were compared as well, and ``trtol=1`` is set for every run,
+   not only where a run stops.
 
 Unbounded tunnel-junction model
    The bench model of the tunnel junction overflowed ``sinh`` during Newton

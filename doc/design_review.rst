@@ -141,3 +141,133 @@ The last column names the bench that covers each case, or the open item where th
      - main, trim, fast and slow benches: the cdac is simulated from
        ``build/layout/cdac.gds``, extracted in the same run. With that file
        removed, every row of the fast bench reads "not measured".
+
+Review of the first circuit
+---------------------------
+
+A reading of the first whole circuit, its netlists and its waveforms raised
+the cases below. Each was worked with simulations of the circuit as it then
+stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - Slow range at ff, 3.6 V, 70 C: the current DAC alone leaks 742 pA
+       into RAMP, against a 1 nA unit. Gate-induced drain leakage of the off
+       RAMP-side cascodes dominates (5.4 pA of 5.9 pA in one device), with
+       the gate at VDD and the source drain only 0.13 V below it.
+     - high
+     - Cascodes 2 um wide with their wells on the source drain, a second
+       VCASC follower referred to VSTART that holds the source drains near
+       2.1 V in the slow range, and off gates driven to VOFF, about 0.4 V
+       above the source drain, in place of VDD.
+     - ``benches/blocks/idac_leak.sp`` (20.4 pA worst, ff, 3.6 V, 70 C) and
+       the ``ramp_leakage`` row of the slow bench at every corner
+   * - 16
+     - Every slow-range pulse, and some middle-range pulses, stop with
+       "Timestep too small" at the comparator trip, so slow_ratio has no
+       figure. The cure found first (tighter chgtol and abstol) failed
+       elsewhere.
+     - high
+     - Gear order 2 with trtol=1 for every simulation and a 1 % step cap in
+       the middle range, chosen from nine trip cases run with five remedies
+       (design notes, Whole generator). The slow pulses also set tighter
+       tolerances in their bench.
+     - trim, main, fast and slow benches at every corner, their accepted
+       steps in the logs, ``make step-check``
+   * - 17
+     - The whole-circuit operating point fails at ff, 3.0 V, 70 C in the fast
+       range and at 1 nA, 70 C at ff, and ngspice goes on from a transient
+       start, which can leave the latch metastable.
+     - medium
+     - The fast bench starts with an explicit operating point, whose failure
+       voids the run, and the slow bench's leakage points run at an abstol of
+       1e-14. The crossings run the fast bench at ss_bcs and ff_wcs.
+     - fast and slow benches, ``doc/crossings.rst``
+   * - 18
+     - The VCASC follower has a stuck state met with narrower cascodes, and no
+       bench shows the current DAC bias starting from a supply ramp.
+     - medium
+     - ``benches/idac_startup.sp`` ramps VDD in 10 ns and 100 us with IBIAS
+       before and after it, in each range, with rows of the project's own.
+     - idac_startup rows at every corner (see ``signoff/pending``)
+   * - 19
+     - CI took 42 to 44 minutes and 260 minutes of CPU, before the slow range
+       and the extracted cdac were added. A 2-core machine would not finish
+       within CI's limit.
+     - medium
+     - Shorter windows around each pulse, a trim that measures one neighbour
+       instead of two, the code 127 width taken from the trim, a two-point
+       fit alone in the fast and slow benches, and the accepted steps printed
+       for every pulse.
+     - CI time and CPU time in the README
+   * - 20
+     - The comparator's tail boost was labelled 8 DAC units but was 5.8 units
+       in W/L, so the fast-range tail was 58 uA where 80 uA was planned.
+     - low
+     - The boost source is 8 unit sources (96u/2.6u, ng 8). The fast bench
+       prints the boost current (80.8 uA at tt).
+     - fast bench
+
+Review of the current DAC change
+--------------------------------
+
+The change of rows 15 and 16 altered the architecture of the current DAC
+bias, so it was reviewed again against the specification, with block
+simulations of the changed unit and bias at the worst corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - Code step 63 to 64, middle range, tt: VOFF drops from 3.29 V to
+       2.93 V and climbs back at about 0.1 V/us on one unit copy, so the RAMP
+       current takes 6.7 us to settle to 0.1 % (0.56 us with VOFF held), and
+       849 us in the slow range. The main bench's pulse 100 ns after the step
+       read 0.69 % short.
+     - high
+     - VOFF is held by a 45 um MIM and fed by a 2u/1u copy with less gate
+       area on PBIAS, and VF by a 30 um MIM. The middle-range settling is
+       2.67 us to 0.1 %, and the pulse 100 ns after the step reads -0.09 %.
+       The datasheet gives the code-to-trigger settling of each range.
+     - ``benches/blocks/idac_code_step.sp``, main bench
+   * - 22
+     - Slow range at ff, 70 C, 3.0 V: VF is only 1.53 V, so the RAMP-side
+       cascode leaves saturation above RAMP 1.8 V (Vsd 0.076 V against a
+       vdss of 0.116 V) and X rides the end of the ramp. The width gains a
+       constant 115 ns (0.12 %).
+     - low
+     - None needed for the rows, because a constant offset moves slow_ratio
+       by about 0.1 %. The headroom statement of the architecture no longer
+       holds in this corner of the slow range.
+     - slow bench at ss_hot and ff_cold (70 C); the crossing ff_hot is not
+       run on the slow bench
+   * - 23
+     - The cascode wells on X have no well-to-substrate element, because the
+       kit's MOS model has none, so the schematic misses about 10 fF of well
+       capacitance on each X.
+     - low
+     - Not fixed yet, listed in ``signoff/pending``. By calculation a DC leak
+       of these wells cancels, because the reference unit has the same well.
+     - pending
+   * - 24
+     - The operating point fails to converge at IBIAS 250 to 350 nA, ff,
+       70 C, 3.6 V, with every stepping method, and the point printed reads
+       +5.7 %.
+     - low
+     - None: these are not product currents. It is recorded so that no run
+       at such a current is trusted.
+     - none
