@@ -58,7 +58,7 @@ CROSSINGS_CONFIG := benches/crossings.toml
 CROSSINGS_CORNERS := tt ss_cold ff_hot ss_bcs ff_wcs
 CROSSINGS_BLOCKS := ls_up ls_down edge_detect pulse_latch bias_gen comparator cdac driver
 # whole-generator benches and their corners; add slow with CROSSINGS_WHOLE="fast slow"
-CROSSINGS_WHOLE ?= fast
+CROSSINGS_WHOLE ?= fast slow
 CROSSINGS_WHOLE_CORNERS := ss_bcs ff_wcs
 CROSSINGS_JOBS ?= 2
 crossings: $(NETLISTS)
@@ -75,3 +75,11 @@ crossings: $(NETLISTS)
 	xargs -P $(CROSSINGS_JOBS) -L 1 bash scripts/crossings_run.sh < build/crossings/plan
 	date +%s > build/crossings/finished_seconds
 	python3 scripts/crossings_table.py $(CROSSINGS_CONFIG) build/crossings doc/crossings.rst
+
+.PHONY: results
+# results table of the README from the last sign-off run of both configurations
+RESULTS_RUN ?= the last signoff run in build/signoff
+results:
+	python3 scripts/results_table.py --run "$(RESULTS_RUN)" --document README.md \
+	  --config signoff/pulsegen.toml --values build/signoff/pulsegen/spec/values.csv \
+	  --config signoff/cdac.toml --values build/signoff/cdac/spec/values.csv

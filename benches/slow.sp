@@ -60,8 +60,8 @@ alter vleak_code dc = 0
 * At 0.2 % of the ramp per step the comparator is crossed quasi-statically, and with the
 * default charge and current tolerances the step stays at its cap into the regenerative
 * flip, where Newton fails and every cut fails again. These tolerances let the step
-* follow the few fC on the comparator's inner nodes before the flip.
-option chgtol=1e-16 abstol=1e-15
+* follow the few fC on the comparator's inner nodes before the flip. A reset restores the
+* options of the netlist, so they are set again after each one.
 let cap127 = 0.2u * cap_scale
 let cap1 = 25u * cap_scale
 set cap127 = $&cap127
@@ -70,6 +70,7 @@ set cap1 = $&cap1
 * code 127, about 100 us
 alterparam ttrig = 20u
 reset
+option chgtol=1e-16 abstol=1e-15
 tran 1n 180u 0 $cap127
 meas tran w127 trig v(site3) val=$vhalf rise=1 targ v(site3) val=$vhalf fall=1
 let slow_steps127 = length(time)
@@ -79,6 +80,7 @@ set w127 = $&w127
 * code 1, about 12.7 ms
 alterparam idac_code = 1
 reset
+option chgtol=1e-16 abstol=1e-15
 tran 1n 18m 0 $cap1
 meas tran w1 trig v(site3) val=$vhalf rise=1 targ v(site3) val=$vhalf fall=1
 let slow_steps1 = length(time)

@@ -22,58 +22,46 @@ source drain moves when a pulse starts. The capacitor code is the trim.
 ```
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst). Failures met while
-building the blocks are in [doc/design_notes.rst](doc/design_notes.rst), and the
-review of the plan is in [doc/design_review.rst](doc/design_review.rst).
+building the blocks are in [doc/design_notes.rst](doc/design_notes.rst), the
+reviews of the plan and of the later changes are in
+[doc/design_review.rst](doc/design_review.rst), and the runs at the crossing
+corners are in [doc/crossings.rst](doc/crossings.rst).
 
 ## Results
 
-All figures are from the schematic netlists with estimated wire loads, simulated
-in ngspice by `signoff run signoff/pulsegen.toml` (the CI run of this
-revision). The bench is named in the table; tt is 3.3 V and 27 C, and the other
-corners are ss_hot (3.0 V, 70 C), ss_cold (3.0 V, 0 C) and ff_cold (3.6 V, 0 C).
+The table below is written by `make results` (`scripts/results_table.py`)
+from the `spec/values.csv` files of one `signoff run` of each configuration.
+Its caption names that run. Each row gives the worst value over the corners
+and samples with the run it came from, the typical value, and the view. The
+whole-circuit benches simulate every block from its schematic netlist with
+estimated wire loads, except the capacitor DAC, which is extracted from its
+drawn layout in the same run. Corner names: tt is 3.3 V and 27 C, ss_hot
+3.0 V and 70 C, ss_cold 3.0 V and 0 C, ff_cold 3.6 V and 0 C, and a suffix
+such as `_temp_70` moves a corner to that temperature. A row with no value is
+open, with the reason from `signoff/pending`.
 
-| Figure | Value | Corner | Bench | Limit |
-|---|---|---|---|---|
-| Main function (pulse_ok) | 1 | tt | main | 1 |
-| Supply current between pulses, middle range | 55.6 uA | tt | main | 80 uA |
-| Trimmed width error, middle codes 16 to 127 | 1.20 % | tt | trim | 3 % |
-| Trimmed width error, worst corner | 1.48 % | ss_hot | trim | 3 % |
-| Trimmed width error, worst of 20 mismatch samples | 1.66 % | tt | trim | 4 % |
-| Width error of code 127 before trim | 5.8 % | tt | trim | 10 % (stretch) |
-| Trimmed capacitor code | 193 (175 to 215 over corners) | tt | trim | |
-| Widths at middle codes 16, 32, 64, 127 after trim | 7.842, 3.926, 1.968, 0.998 us | tt | trim | |
-| Fast range code 127, trigger to end at the farthest site | 11.43 ns (11.62 ns worst) | tt (ss_cold) | fast | 14 ns |
-| Fast range code 127, width at the farthest site | 10.35 ns (10.05 to 10.47 ns) | tt (all) | fast | 8.5 to 11.5 ns (own row) |
-| Pulse peak at the farthest site, share of VDD | 100.6 % | tt | fast | 95 % |
-| Site edges 10 to 90 %, into 1 pF | 0.53 ns rise, 0.42 ns fall (0.74 ns worst) | tt (ss_hot) | fast | 2 ns |
-| Bias start-up after the supply reaches 90 % | 0.25 us | tt | startup | 10 us |
-| Slow range code 1 against 127 times code 127, 70 C | not measured, see below | | slow | 8 % |
+<!-- results table: written by scripts/results_table.py, do not edit by hand -->
+<!-- end of results table -->
 
-The slow bench does not yet give a figure. ngspice stops with "timestep too
-small" at the comparator trip of the slow-range pulse, and at ff_cold its
-operating point at 1 nA fails. The RAMP leakage at 70 C was measured only on
-the current DAC alone (`benches/blocks/idac_leak.sp`, schematic): 28 pA at ss and
-742 pA at ff with RAMP at 1.0 V, against a 30 pA budget. Both are open items in
-`signoff/pending`.
+The drawn capacitor DAC is shown below (`make layout_picture`). Its area is
+given by the `cdac.area_um2` figure of the cdac configuration.
+
+![Drawn capacitor DAC](doc/cdac_layout.png)
 
 The plot below is the first pulse of the main bench at tt, written by
 `make main`.
 
 ![First pulse of the main bench](doc/main_pulse.png)
 
-The whole circuit (about 640 MOS devices and 255 MIM units) costs about 20 ms
-of one core for each accepted time step (1003 steps in 21 s, one middle-range
-pulse at tt). The middle-range benches cap the step at 2 ns, so one 1 us pulse
-costs about 1,100 steps. The trim bench runs 17 pulses and takes 6 to 8 minutes
-a run, the main bench 11 pulses in about 5 minutes. The whole CI run of this
-revision (`.ci/run` on a clean clone) took 44 minutes on 8 cores, of which the
-specification check took 39 minutes. The trim bench with its 20 mismatch samples
-is most of it, so a 2-core machine needs a cheaper mismatch run.
+### Simulation cost
+
+CI_COST_PLACEHOLDER
 
 ## Use
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice and the sign-off
-tool `signoff`, which this project uses but does not contain. Only a
+You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, Magic, Netgen,
+KLayout with its Python module, and the sign-off tool `signoff`, which this
+project uses but does not contain. Only a
 `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`.
 
@@ -87,17 +75,28 @@ Run the tests of the project's own measurements:
     make test
 
 Run each block's shortest testbench at the crossing corners of the supply,
-temperature and passive ranges, and the fast range of the whole generator at the
-two passive crossings, then write the record `doc/crossings.rst`:
+temperature and passive ranges, and the fast and slow ranges of the whole
+generator at the two passive crossings, then write the record
+`doc/crossings.rst`:
 
     make crossings
 
-It runs outside CI, two simulations at a time, in about 5 minutes. It writes
-the record whatever the runs gave, and then fails if a row was missed or a run
-failed.
-`make crossings CROSSINGS_WHOLE="fast slow"` adds the slow range.
+It runs outside CI, two simulations at a time. It writes the record whatever
+the runs gave, and then fails if a row was missed or a run failed.
+`make crossings CROSSINGS_WHOLE=fast` leaves the slow range out.
 
-`make` alone netlists every schematic into `build/`. CI (`.ci/run`) netlists
+Check that the widths do not depend on the step cap, by running each
+whole-circuit bench at typical with its cap as set and halved:
+
+    make step-check
+
+Write the results table of this page from the last `signoff run` of both
+configurations:
+
+    make results
+
+`make` alone netlists every schematic into `build/` and draws the capacitor
+DAC into `build/layout/cdac.gds`. CI (`.ci/run`) netlists
 from source, runs `signoff run` on every configuration in `signoff/`, prints
 `signoff/pending` and runs `make test`.
 
@@ -107,8 +106,9 @@ from source, runs `signoff run` on every configuration in `signoff/`, prints
 |---|---|
 | xschem/ | Leaf cells, one schematic each |
 | src/ | Current DAC and top level in SPICE, with estimated wire loads |
+| layout/ | Magic script that draws the capacitor DAC |
 | benches/ | Decks of the specification rows, bench models of the site devices, the crossing configuration |
 | benches/blocks/ | Block testbenches used while sizing, run by hand and by `make crossings` |
-| scripts/ | Pulse measurement of the main bench and its plot, the crossing runs and their table |
+| scripts/ | Pulse measurement of the main bench and its plot, the crossing runs and their table, the layout rule measurements, the layout picture and the results table |
 | signoff/ | Sign-off configuration, locked limits and the list of open items |
 | tests/ | Tests of the measurements, test cases and planted faults |
