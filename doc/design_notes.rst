@@ -89,6 +89,36 @@ Code step settling after the source-drain change
    2u x 1u copy gives 20.4 pA there, the worst of codes 0 and 1 with RAMP at
    0.8, 1.0 and 1.85 V (``benches/blocks/idac_leak.sp``).
 
+Operating point at 1 nA, ff, 3.6 V, 70 C
+   The whole-circuit operating point at IBIAS 1 nA fails at ff, 3.6 V and
+   70 C. Dynamic gmin, true gmin and source stepping all fail, and the
+   transient start then stops with "Timestep too small" at VDD, with every
+   node voltage NaN. The fix is still open. Two causes were ruled out:
+
+   * The bias has one smooth solution. A DC sweep of IBIAS from 100 nA down
+     to 1 nA in the whole circuit moves every bias node continuously, and
+     ends on the point that the current DAC alone solves from scratch
+     (PBIAS 3.316 V, VCASC 1.852 V, VOFF 2.479 V, VF 1.733 V, VG 3.118 V).
+     The current DAC alone converges from scratch from 10 uA to 1 nA
+     (``benches/blocks/idac_op.sp``), so the block has no second solution
+     that the stepping falls into.
+   * A junction clamp on IBIAS to VSS did not help, and neither did a
+     reference cascode gated by VSS in place of VCASC. The reference cascode
+     is a closed switch in both cases (4 uV across it at 1 nA).
+
+   The failure needs the current DAC to be coupled to the rest of the
+   generator. The whole circuit converges at 1 nA when RAMP of the current
+   DAC is taken off the capacitor DAC, precharge switch and comparator (2 kohm
+   to VSTART instead), and also when the code inputs of the current DAC are
+   tied to VDD instead of the level-shifter outputs that also drive the pulse
+   latch. Both cut the loop from RAMP through the comparator, the pulse latch
+   and the precharge switch back to RAMP. At 1 nA the 127 units give that
+   loop only 127 nA, so a partly open precharge switch can hold RAMP near
+   VSTOP with the comparator and latch in their linear regions. A DC sweep of
+   VDD at 1 nA fails near 0.62 V, where IBIAS and PBIAS are still near -6.4 V
+   because the ideal bench sink has no compliance while the reference is
+   starved. At 300 nA the whole circuit converges from scratch at this corner.
+
 Comparator
 ----------
 
