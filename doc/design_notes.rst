@@ -284,18 +284,35 @@ RAMP leakage hidden by the capacitor series resistors
    ``op`` is gone after the next, so the figures now pass through variables.
 
 Time step at the slow-range trip
-   The slow bench stops with "timestep too small" at the comparator trip of
+   The slow bench stopped with "timestep too small" at the comparator trip of
    the code 127 pulse (tt at 70 C, 115.01 us, 898 accepted steps). A run that
    kept the last points shows the cause. The step stays at its 0.2 us cap
    while RAMP crosses the comparator's linear region at 10 mV/us: over the
-   last 3 us the comparator's X node falls by 0.38 V, its output node OB starts
-   to fall and the supply current rises from 44 to 50 uA, and none of it cuts
-   the step. The next step lands inside the regenerative flip, Newton fails,
-   and each cut by 8 fails again down to 2.5e-19 s. At those steps the 1 nF
-   bypass capacitor has a companion conductance above 1e9 S, so ngspice names
-   vdd. Tighter abstol and chgtol make the truncation-error control see the
-   approach and shrink the step in time, which is why they cured some runs and
-   not others. The cure must resolve the comparator's linear region with a
-   step near that of the middle range (2 ns at 1 V/us, 20 ns at 10 mV/us
-   would be the same in volts). It is not in place yet.
+   last 3 us the comparator's X node falls by 0.38 V, its output node OB
+   starts to fall and the supply current rises from 44 to 50 uA, and none of
+   it cuts the step. The next step lands inside the regenerative flip, Newton
+   fails, and each cut by 8 fails again down to 2.5e-19 s. At those steps the
+   1 nF bypass capacitor has a companion conductance above 1e9 S, so ngspice
+   names vdd.
+
+   The slow pulses now run with ``chgtol=1e-16 abstol=1e-15`` set in the
+   bench's control block, which makes the step follow the few fC on the
+   comparator's inner nodes before the flip. A ``reset`` restores the options
+   of the netlist, so the first version of this cure, set once before the
+   resets, never reached the pulses, and code 1 still stopped at its trip
+   (tt, 70 C, 12.06 ms). The options are now set after each reset. They also
+   matter for the width: a code 1 pulse with the default tolerances and a
+   5 us cap ended at 11.83 ms, and with the tight tolerances and a 25 us cap
+   at 12.05 ms (tt, 70 C, scratch runs on the same netlist), against 127 times
+   the code 127 width of 12.14 ms.
+
+RAMP leakage bench apart from the whole circuit
+   The slow bench first measured the RAMP leakage in a second copy of the
+   current DAC, capacitor DAC and comparator inside the whole-circuit deck.
+   With the tolerances of the slow pulses, that deck's operating point at
+   1 nA and 70 C failed every stepping method at tt. The leakage is now
+   measured in ``benches/leakage.sp``, which holds only that copy and runs at
+   every corner at 70 C. Its operating point at RAMP 1.0 V still fails at tt
+   (row ``ramp_leakage``, listed as open); ss_hot, ss_cold and ff_cold
+   converge and give 8.0, 8.0 and 20.4 pA.
 
