@@ -88,7 +88,7 @@ cpulse_lv pulse_lv 0 20f
 .option method=gear maxord=2 reltol=1e-4 rshunt=1e13 trtol=1 klu
 .control
 set vhalf = $&vhalf
-let cap = 10n * cap_scale
+let cap = 5n * cap_scale
 set cap = $&cap
 save v(site0) v(site1) v(site2) v(site3) v(trig) i(vdd) i(vddl)
 

@@ -79,10 +79,11 @@ You must observe these conditions:
 Trim
 ----
 
-Trim at the middle range, code 127. Measure the width at two capacitor codes,
-fit width = a x code + b, and keep the best of the predicted code and its two
-neighbours. The trimmed code is 193 at tt, 189 to 198 over 20 mismatch samples at
-tt and 175 to 215 over the corners (schematic, trim bench in CI).
+Trim at the middle range, code 127. Measure the width at capacitor codes 165
+and 205, fit width = a x code + b, and measure the predicted code. Because the
+width rises with the capacitor code, only the neighbour on the side of 1 us
+can be closer, so measure that one and keep the closer of the two. The trimmed
+codes of the last sign-off run are given in the README with that run.
 
 Changes from the published design
 ---------------------------------
@@ -125,5 +126,16 @@ Results
 -------
 
 The results, with the corner and the run that made each figure, are in the
-table of the README. Every figure so far is from the schematic with estimated
-wire loads.
+table of the README, which is written from the run by ``make results``. The
+whole-circuit figures come from the schematic of every block with estimated
+wire loads and the capacitor DAC extracted from its layout. The DNL, the
+area and the layout rule figures come from the extracted or drawn capacitor
+DAC alone. The block figures at the crossing corners are in the record of the
+crossing runs, which is written by ``make crossings``.
+
+The step of every whole-circuit simulation is capped and set by gear
+integration of order 2 with a tight truncation-error tolerance (design notes,
+Whole generator). Halving the cap moved no width by more than 0.003 %
+(``make step-check`` on the trim and fast benches at tt: trimmed error
+0.54103 against 0.54105 %, fast width 10.268 against 10.269 ns, main and slow
+benches not run with a halved cap).

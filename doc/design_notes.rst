@@ -93,7 +93,11 @@ Operating point at 1 nA, ff, 3.6 V, 70 C
    The whole-circuit operating point at IBIAS 1 nA fails at ff, 3.6 V and
    70 C. Dynamic gmin, true gmin and source stepping all fail, and the
    transient start then stops with "Timestep too small" at VDD, with every
-   node voltage NaN. The fix is still open. Two causes were ruled out:
+   node voltage NaN. Since every run uses the KLU solver, the operating-point
+   bench (``benches/op.sp``) converges without stepping failures in all three
+   ranges at every corner at 0 and 70 C. The slow pulses, which set abstol to
+   1e-15 for their trip, still fail it at ff, 3.6 V, 70 C, so the cause in the
+   circuit is still open. Two causes were ruled out:
 
    * The bias has one smooth solution. A DC sweep of IBIAS from 100 nA down
      to 1 nA in the whole circuit moves every bias node continuously, and
@@ -256,6 +260,12 @@ Time step at the comparator trip
    at 1 % of the nominal width (10 ns at code 127, 80 ns at code 16). The
    widths of the nine pulses agree within 0.01 % across the passing rows of
    the table. ``make step-check`` runs each bench with its cap halved.
+
+   The main bench still stopped once with a 10 ns cap, at ss_cold, at the end
+   of the pulse whose trigger is held high for 3 us (5.66 us, trouble with
+   the driver's stage 3 output), while tt, ss_hot and ff_cold passed. With a
+   5 ns cap the same deck finished (16,103 accepted steps for the whole
+   sequence), so the main bench caps its step at 5 ns.
 
 Wrong width without an error
    A trial with trtol=20 and a 10 ns cap gave a width 1.4 % short at

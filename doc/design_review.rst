@@ -187,10 +187,13 @@ stood.
        range and at 1 nA, 70 C at ff, and ngspice goes on from a transient
        start, which can leave the latch metastable.
      - medium
-     - The fast bench starts with an explicit operating point, whose failure
-       voids the run, and the slow bench's leakage points run at an abstol of
-       1e-14. The crossings run the fast bench at ss_bcs and ff_wcs.
-     - fast and slow benches, ``doc/crossings.rst``
+     - A bench of its own solves the whole-circuit operating point in all
+       three ranges at every corner at 0 and 70 C (row ``operating_point``),
+       and every run uses the KLU solver, with which it converges. The slow
+       pulses still fail it at ff, 3.6 V, 70 C with abstol 1e-15 (listed in
+       ``signoff/pending``). The crossings run the fast and slow benches at
+       ss_bcs and ff_wcs.
+     - op bench, fast and slow benches, ``doc/crossings.rst``
    * - 18
      - The VCASC follower has a stuck state met with narrower cascodes, and no
        bench shows the current DAC bias starting from a supply ramp.

@@ -209,6 +209,17 @@ def read_optional(path, default=""):
         return default
 
 
+def drawn_text(config_path):
+    """Say which cells come from a drawn layout and which from a schematic."""
+    with open(config_path, "rb") as stream:
+        drawn = [cell["name"] for cell in tomllib.load(stream).get("cell", []) if cell.get("layout")]
+    if not drawn:
+        return ("Every figure is schematic: the leaf cells are the netlists of their xschem schematics "
+                "with the estimated wire loads of the decks, and none comes from an extracted layout. ")
+    return (f"The {', '.join(drawn)} cell is extracted from its drawn layout in each run. Every other "
+            "leaf cell is the netlist of its xschem schematic with the estimated wire loads of the decks. ")
+
+
 def write_document(config_path, runs, target):
     corners, rows, benches, plan, results = collect(config_path, runs)
     names = [corner["name"] for corner in corners]
@@ -263,8 +274,7 @@ def write_document(config_path, runs, target):
               f"The figures below were made by ``make crossings`` on {started}, at revision "
               f"``{revision}``{dirty}. The whole run took {duration}. Every bench ran through "
               f"``signoff sim {config_path} BENCH --corner NAME --samples 0`` on one ngspice thread. "
-              "Every figure is schematic: the leaf cells are the netlists of their xschem schematics "
-              "with the estimated wire loads of the decks, and none comes from an extracted layout. "
+              + drawn_text(config_path) +
               f"signoff marks their netlists as {', '.join(repr(name) for name in netlists) or 'nothing'}.", "",
               "A cell reads failed where the run left no value, where the row was not measured, or "
               "where the ngspice log reports " + ", ".join(f"'{message}'" for message in SOLVER_FAILURES)
