@@ -89,7 +89,7 @@ def view(config, netlist):
 
 def corner_of(where):
     """The corner a run belongs to, without its sample or condition suffix."""
-    return re.split(r"_sample_|_temp_|_vdd_", where)[0]
+    return re.split(r"[ _](?:sample|temp|vdd|step_scale)", where)[0]
 
 
 def table(config, values, pending):
@@ -99,14 +99,18 @@ def table(config, values, pending):
         label = row.get("about", row["name"]).replace("|", r"\|")
         found = values.get(row["name"], [])
         if not found:
-            reason = pending.get(row["name"], "no value in this run")
-            lines.append(f"| {label} | not measured | | | 0 | | {limit_text(row)} | open: {reason} |")
+            reason = pending.get(row["name"])
+            word = f"open: {reason}" if reason else ("not measured (stretch)" if row.get("stretch") else "not measured")
+            lines.append(f"| {label} | not measured | | | 0 | | {limit_text(row)} | {word} |")
             continue
         where, value, netlist = worst(row, found)
         typical = [item[1] for item in found if corner_of(item[0]) == "tt"]
         typical_text = f"{typical[0]:.4g}" if len(typical) == 1 else (f"{len(typical)} values" if typical else "")
+        verdict = status(row, value)
+        if row["name"] in pending:
+            verdict += f", open: {pending[row['name']]}"
         lines.append(f"| {label} | {value:.4g} | {where} | {typical_text} | {len(found)} | {view(config, netlist)} "
-                     f"| {limit_text(row)} | {status(row, value)} |")
+                     f"| {limit_text(row)} | {verdict} |")
     return lines
 
 

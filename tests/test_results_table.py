@@ -75,3 +75,10 @@ def test_missing_files_fail(cases):
         results_table.load_config("none.toml")
     with pytest.raises(SystemExit):
         results_table.main(["--config", "results_config.toml", "--run", "x"])
+
+
+def test_corner_of_run_names():
+    assert results_table.corner_of("tt temp=70") == "tt"
+    assert results_table.corner_of("tt sample 17") == "tt"
+    assert results_table.corner_of("ss_hot") == "ss_hot"
+    assert results_table.corner_of("ss_cold_temp_70") == "ss_cold"
