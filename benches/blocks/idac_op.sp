@@ -45,7 +45,7 @@ foreach bias 10u 1u 350n 300n 250n 100n 10n 1n
   reset
   op
   let ratio = vramp#branch / (127 * $bias)
-  echo "$bias $&ratio $&v(pbias) $&v(xdac.vcasc) $&v(xdac.voff) $&v(xdac.xbias.vg) $&v(xdac.xbias.vf) $&v(xdac.xbias.xo) $&v(xdac.xref.x) $&v(xdac.xb6u0.x)"
+  echo "$bias $&ratio $&v(pbias) $&v(xdac.vcasc) $&v(xdac.voff) $&v(xdac.xbias.vg) $&v(xdac.xbias.vf) $&v(xdac.xbias.xo) $&v(xdac.xref.x) $&v(xdac.xb6.x)"
 end
 .endc
 .end
