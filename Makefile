@@ -83,3 +83,5 @@ results:
 	python3 scripts/results_table.py --run "$(RESULTS_RUN)" --document README.md \
 	  --config signoff/pulsegen.toml --values build/signoff/pulsegen/spec/values.csv \
 	  --config signoff/cdac.toml --values build/signoff/cdac/spec/values.csv
+	python3 scripts/run_cost.py build/signoff/pulsegen --page README.md \
+	  --note "Wall seconds of each bench run of configuration \`signoff/pulsegen.toml\` in $(RESULTS_RUN), one ngspice thread a run."

@@ -36,6 +36,7 @@ if predicted < 1
   let predicted = 1
 end
 set predicted = $&predicted
+set fit_slope = $&slope
 let untrimmed_error_signed_pct = ($w_fit_high / 1u - 1) * 100
 let untrimmed_error_pct = abs(untrimmed_error_signed_pct)
 print untrimmed_error_signed_pct untrimmed_error_pct predicted

@@ -82,7 +82,10 @@ Trim
 Trim at the middle range, code 127. Measure the width at capacitor codes 165
 and 205, fit width = a x code + b, and measure the predicted code. Because the
 width rises with the capacitor code, only the neighbour on the side of 1 us
-can be closer, so measure that one and keep the closer of the two. The trimmed
+can be closer, so measure that one and keep the closer of the two. You can skip
+the neighbour when the predicted width is within a quarter of the fitted step
+(a) of 1 us, because with the DNL within 0.5 LSB no step is shorter than half of
+a. The trimmed
 codes of the last sign-off run are given in the README with that run.
 
 Changes from the published design
