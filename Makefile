@@ -56,7 +56,7 @@ step-check: all
 # shortest block benches at the crossing corners, then doc/crossings.rst
 CROSSINGS_CONFIG := benches/crossings.toml
 CROSSINGS_CORNERS := tt ss_cold ff_hot ss_bcs ff_wcs
-CROSSINGS_BLOCKS := ls_up ls_down edge_detect pulse_latch bias_gen comparator cdac driver
+CROSSINGS_BLOCKS := ls_up ls_down edge_detect pulse_latch bias_gen comparator cdac driver idac
 # whole-generator benches and their corners; add slow with CROSSINGS_WHOLE="fast slow"
 CROSSINGS_WHOLE ?= fast slow
 CROSSINGS_WHOLE_CORNERS := ss_bcs ff_wcs
