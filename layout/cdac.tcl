@@ -1,10 +1,14 @@
 # Capacitor DAC layout
 
 # The array is 16 x 16 units in a ring of dummies. Every column is split into a
-# lower and an upper half of 8 units, and each half has its own 8 switch
-# fingers at its own edge of the array, so every unit brings one finger and
+# lower and an upper half of 8 units, and each half has its own switches at
+# its own edge of the array, so every unit brings 0.5 um of switch width and
 # one equal share of bottom-plate wire. The upper half is the lower half
 # turned by 180 degrees about the array centre.
+
+# Every switch is a single gate finger as wide as its units together. The
+# extraction gives one transistor per finger, and the whole-circuit benches
+# spend most of their time evaluating them.
 
 # pitch and unit geometry (um)
 set pitch_x 12.4
@@ -21,6 +25,7 @@ set centre_y [expr {(15 * $pitch_y + $plate) / 2.0}]
 set jog_top -11.2
 set jog_step 0.9
 set device_y -16.5
+set vstart_y [expr {$device_y + 4.8}]
 set bus_first [expr {$device_y - 1.0}]
 set bus_step 0.8
 set tap_y [expr {$bus_first - 8 * $bus_step}]
@@ -92,12 +97,12 @@ proc make_cell {generator args} {
 }
 
 set unit_cell [make_cell sg13g2::cap_cmim w 6.4 l 6.4 nx 1 ny 1 doports 0]
-foreach fingers {1 2 4 8} {
-    set switch_cell($fingers) [make_cell sg13g2::sg13_hv_nmos w 0.5 l 0.45 \
-        nf $fingers guard 0 conn_gates 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 \
+foreach units {1 2 4 8} {
+    set switch_cell($units) [make_cell sg13g2::sg13_hv_nmos w [expr {0.5 * $units}] l 0.45 \
+        nf 1 guard 0 conn_gates 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 \
         doports 0]
 }
-set precharge_cell [make_cell sg13g2::sg13_hv_nmos w 2.0 l 0.45 nf 16 \
+set precharge_cell [make_cell sg13g2::sg13_hv_nmos w 16 l 0.45 nf 2 \
     guard 0 conn_gates 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 doports 0]
 
 cellname create cdac
@@ -184,34 +189,26 @@ rect m5 [expr {8 * $pitch_x + 2.8}] [expr {-$pitch_y + $plate}] [expr {8 * $pitc
 rect m6 [expr {8 * $pitch_x + $contact_inset}] [expr {-$pitch_y + $plate - $contact_inset}] \
     [expr {8 * $pitch_x + $plate - $contact_inset}] $contact_inset
 
-# draw one switch finger group with its lane, turned in the upper half
-proc switch_group {bit fingers x column half top_row} {
-    global switch_cell pitch_x pitch_y device_y finger_pitch lane_first lane_step
-    global lane_width jog_top jog_step bus_first bus_step plate
+# draw one switch with its lane, turned in the upper half
+# Gate contacts line up at device_y, and the switch grows towards the array.
+proc switch_group {bit units x column half top_row} {
+    global switch_cell pitch_x pitch_y device_y vstart_y lane_first lane_step
+    global lane_width jog_top jog_step bus_first bus_step
 
-    set width [expr {$fingers * $finger_pitch + 0.3}]
-    place $switch_cell($fingers) $x $device_y $width 1.05 $half
+    set height [expr {0.5 * $units + 0.55}]
+    place $switch_cell($units) $x $device_y 1.13 $height $half
 
-    # drains up to a Metal4 bar
-    set drains {}
-    for {set k 1} {$k <= $fingers} {incr k 2} {
-        set dx [expr {$x + $k * $finger_pitch + 0.05}]
-        lappend drains $dx
-        foreach via {via1 via2 via3} {
-            rect $via $dx [expr {$device_y + 0.47}] [expr {$dx + 0.2}] [expr {$device_y + 0.77}] $half
-        }
-        rect m2 $dx [expr {$device_y + 0.05}] [expr {$dx + 0.2}] [expr {$device_y + 0.8}] $half
-        rect m3 $dx [expr {$device_y + 0.05}] [expr {$dx + 0.2}] [expr {$device_y + 0.8}] $half
+    # drain up to a Metal4 pad
+    set first [expr {$x + 0.88}]
+    foreach via {via1 via2 via3} {
+        rect $via $first [expr {$device_y + 0.47}] [expr {$first + 0.2}] [expr {$device_y + 0.77}] $half
     }
-    set first [lindex $drains 0]
-    set last [lindex $drains end]
-    rect m4 [expr {$first - 0.15}] [expr {$device_y + 0.47}] [expr {$last + 0.35}] [expr {$device_y + 0.77}] $half
+    rect m2 $first [expr {$device_y + 0.05}] [expr {$first + 0.2}] [expr {$device_y + 0.8}] $half
+    rect m3 $first [expr {$device_y + 0.05}] [expr {$first + 0.2}] [expr {$device_y + 0.8}] $half
+    rect m4 [expr {$first - 0.15}] [expr {$device_y + 0.47}] [expr {$first + 0.35}] [expr {$device_y + 0.77}] $half
 
-    # sources up to the VSTART bar
-    for {set k 0} {$k <= $fingers} {incr k 2} {
-        set sx [expr {$x + $k * $finger_pitch}]
-        rect m1 [expr {$sx + 0.02}] [expr {$device_y + 0.8}] [expr {$sx + 0.28}] [expr {$device_y + 1.35}] $half
-    }
+    # source up to the VSTART bar
+    rect m1 [expr {$x + 0.02}] [expr {$device_y + $height - 0.25}] [expr {$x + 0.28}] [expr {$vstart_y + 0.05}] $half
 
     # gate strap down to its bus
     set bus [expr {$bus_first - $bit * $bus_step}]
@@ -257,14 +254,10 @@ for {set half 0} {$half <= 1} {incr half} {
         for {set lane 0} {$lane < 4} {incr lane} {
             if {$top_row($lane) < 0} { continue }
             set bit $bits($lane)
-            if {$bit >= 4} {
-                set fingers 8
-            } else {
-                set fingers [expr {1 << $bit}]
-                if {$fingers > 1} { set fingers [expr {$fingers / 2}] }
-            }
-            switch_group $bit $fingers $x $column $half $top_row($lane)
-            set x [expr {$x + $fingers * $finger_pitch + 0.7}]
+            set units 8
+            if {$bit < 4} { set units [expr {max(1, (1 << $bit) / 2)}] }
+            switch_group $bit $units $x $column $half $top_row($lane)
+            set x [expr {$x + 1.83}]
         }
     }
 }
@@ -288,8 +281,8 @@ foreach side {0 1} {
         rect m3 $join_x $y1 $row_right $y2
         rect via2 $join_x $y1 [expr {$join_x + 0.3}] $y2
     }
-    set y1 [expr {$device_y + 1.3}]
-    set y2 [expr {$device_y + 1.6}]
+    set y1 $vstart_y
+    set y2 [expr {$vstart_y + 0.3}]
     if {$side} { lassign [list [mirror_y $y2] [mirror_y $y1]] y1 y2 }
     rect m1 [expr {-$pitch_x}] $y1 [expr {$vstart_x + 0.6}] $y2
 
@@ -313,8 +306,7 @@ for {set bit 0} {$bit < 8} {incr bit} {
 }
 
 # VSTART and VSS lines at the right
-set vstart_low [expr {$device_y + 1.3}]
-rect m1 $vstart_x $vstart_low [expr {$vstart_x + 0.6}] [mirror_y $vstart_low]
+rect m1 $vstart_x $vstart_y [expr {$vstart_x + 0.6}] [mirror_y $vstart_y]
 set vss_low [expr {$tap_y - 0.2}]
 rect m2 $vss_x $vss_low [expr {$vss_x + 0.6}] [mirror_y $vss_low]
 
@@ -325,51 +317,57 @@ foreach via {via4 via3 via2} {
     rect $via $vss_x [expr {-$pitch_y - 2.2}] [expr {$vss_x + 0.6}] [expr {-$pitch_y - 1.6}]
 }
 
-# precharge switch at the right, drain up to the ramp, source to VSTART
+# precharge switch at the right, two fingers around one drain
 set pre_x [expr {$vss_x + 4.0}]
-set pre_y [expr {$centre_y - 2.0}]
-place $precharge_cell $pre_x $pre_y 15.22 3.91
-set origin_x $pre_x
-set origin_y $pre_y
-set source_y [expr {$origin_y + 0.8}]
-set drain_y [expr {$origin_y + 2.0}]
-for {set k 0} {$k <= 16} {incr k} {
-    set px [expr {$origin_x + 0.05 + $k * $finger_pitch}]
-    if {$k % 2} { set y $drain_y } else { set y $source_y }
-    rect m2 $px [expr {$y - 0.25}] [expr {$px + 0.2}] [expr {$y + 0.55}]
-    rect via1 $px $y [expr {$px + 0.2}] [expr {$y + 0.3}]
-    rect via2 $px $y [expr {$px + 0.2}] [expr {$y + 0.3}]
+set pre_height 16.55
+set pre_y [expr {$centre_y - $pre_height / 2.0}]
+place $precharge_cell $pre_x $pre_y 1.96 $pre_height
+
+# drain through a via column to the ramp stack on Metal3
+set drain_x [expr {$pre_x + $finger_pitch + 0.05}]
+set column_low [expr {$pre_y + 2.0}]
+set column_high [expr {$pre_y + $pre_height - 2.0}]
+rect m2 $drain_x $column_low [expr {$drain_x + 0.2}] $column_high
+foreach via {via1 via2} {
+    rect $via $drain_x [expr {$column_low + 0.05}] [expr {$drain_x + 0.2}] [expr {$column_high - 0.05}]
 }
-set last_pad [expr {$origin_x + 0.25 + 16 * $finger_pitch}]
-rect m3 $vstart_x $source_y $last_pad [expr {$source_y + 0.3}]
-rect via2 $vstart_x $source_y [expr {$vstart_x + 0.6}] [expr {$source_y + 0.3}]
-rect via1 $vstart_x $source_y [expr {$vstart_x + 0.6}] [expr {$source_y + 0.3}]
-set stack_x [expr {$origin_x + 15.2}]
+set stack_x [expr {$pre_x + 2.6}]
 set stack_end [expr {$stack_x + 2.4}]
-rect m3 [expr {$origin_x + 0.05 + $finger_pitch}] $drain_y $stack_end [expr {$drain_y + 0.3}]
-set stack_low [expr {$drain_y - 1.0}]
-set stack_high [expr {$drain_y + 1.4}]
-rect m3 $stack_x $stack_low $stack_end $stack_high
+rect m3 $drain_x $column_low $stack_end $column_high
+set stack_low [expr {$centre_y - 1.2}]
+set stack_high [expr {$centre_y + 1.2}]
 rect via3 $stack_x $stack_low $stack_end $stack_high
 rect via4 $stack_x $stack_low $stack_end $stack_high
 rect via5 [expr {$stack_x + 0.5}] [expr {$stack_low + 0.5}] [expr {$stack_end - 0.5}] [expr {$stack_high - 0.5}]
 rect via6 $stack_x $stack_low $stack_end $stack_high
+
+# both sources to VSTART at each end, on Metal2 across the drain
+foreach level {0.8 15.15} {
+    set y [expr {$pre_y + $level}]
+    rect m1 $vstart_x $y [expr {$pre_x + 0.28}] [expr {$y + 0.6}]
+    rect m2 [expr {$pre_x + 0.05}] $y [expr {$pre_x + 2 * $finger_pitch + 0.25}] [expr {$y + 0.6}]
+    foreach k {0 2} {
+        set px [expr {$pre_x + 0.05 + $k * $finger_pitch}]
+        rect via1 $px [expr {$y + 0.1}] [expr {$px + 0.2}] [expr {$y + 0.5}]
+    }
+}
 
 # ramp on TopMetal2 from the strips to the precharge drain
 set ramp_right [expr {$stack_end + 0.3}]
 rect m7 0 $ramp_low $ramp_right $ramp_high
 rect m7 [expr {$stack_x - 0.3}] $stack_low $ramp_right $ramp_high
 
-# precharge gate and its substrate tie
-set gate_x [expr {$origin_x + 0.15}]
-rect m1 [expr {$gate_x - 0.05}] [expr {$origin_y - 0.06}] [expr {$gate_x + 0.35}] [expr {$origin_y + 0.26}]
-rect m2 $gate_x [expr {$pre_y - 3.0}] [expr {$gate_x + 0.3}] [expr {$origin_y + 0.26}]
-rect via1 $gate_x $origin_y [expr {$gate_x + 0.3}] [expr {$origin_y + 0.26}]
-set tie_y [expr {$pre_y - 1.2}]
-rect hvpsd [expr {$origin_x - 0.3}] [expr {$tie_y - 0.3}] [expr {$origin_x + 14.2}] [expr {$tie_y + 0.3}]
-rect hvpsc [expr {$origin_x - 0.1}] [expr {$tie_y - 0.15}] [expr {$origin_x + 14.0}] [expr {$tie_y + 0.15}]
-rect m1 $vss_x [expr {$tie_y - 0.2}] [expr {$origin_x + 14.0}] [expr {$tie_y + 0.2}]
-rect via1 $vss_x [expr {$tie_y - 0.2}] [expr {$vss_x + 0.6}] [expr {$tie_y + 0.2}]
+# precharge gate, and substrate ties below and above the fingers
+set gate_x [expr {$pre_x + 0.15}]
+rect m1 [expr {$gate_x - 0.05}] [expr {$pre_y - 0.06}] [expr {$gate_x + 0.35}] [expr {$pre_y + 0.26}]
+rect m2 $gate_x [expr {$pre_y - 3.0}] [expr {$gate_x + 0.3}] [expr {$pre_y + 0.26}]
+rect via1 $gate_x $pre_y [expr {$gate_x + 0.3}] [expr {$pre_y + 0.26}]
+foreach tie_y [list [expr {$pre_y - 1.2}] [expr {$pre_y + $pre_height + 1.2}]] {
+    rect hvpsd [expr {$pre_x - 0.3}] [expr {$tie_y - 0.3}] [expr {$pre_x + 2.3}] [expr {$tie_y + 0.3}]
+    rect hvpsc [expr {$pre_x - 0.1}] [expr {$tie_y - 0.15}] [expr {$pre_x + 2.1}] [expr {$tie_y + 0.15}]
+    rect m1 $vss_x [expr {$tie_y - 0.2}] [expr {$pre_x + 2.1}] [expr {$tie_y + 0.2}]
+    rect via1 $vss_x [expr {$tie_y - 0.2}] [expr {$vss_x + 0.6}] [expr {$tie_y + 0.2}]
+}
 
 # port labels
 port_label RAMP m7 [expr {$stack_x - 0.3}] [expr {$stack_low + 0.5}] $ramp_right [expr {$stack_low + 2.5}]
