@@ -7,8 +7,8 @@
 # turned by 180 degrees about the array centre.
 
 # Every switch is a single gate finger as wide as its units together. The
-# extraction gives one transistor per finger, and the whole-circuit benches
-# spend most of their time evaluating them.
+# extraction gives one transistor per finger, and every whole-circuit bench
+# simulates the extracted array.
 
 # pitch and unit geometry (um)
 set pitch_x 12.4
@@ -191,7 +191,7 @@ rect m6 [expr {8 * $pitch_x + $contact_inset}] [expr {-$pitch_y + $plate - $cont
 
 # draw one switch with its lane, turned in the upper half
 # Gate contacts line up at device_y, and the switch grows towards the array.
-proc switch_group {bit units x column half top_row} {
+proc draw_switch {bit units x column half top_row} {
     global switch_cell pitch_x pitch_y device_y vstart_y lane_first lane_step
     global lane_width jog_top jog_step bus_first bus_step
 
@@ -249,14 +249,15 @@ for {set half 0} {$half <= 1} {incr half} {
             rect m5 [expr {$column * $pitch_x + $plate}] $y $lane_right [expr {$y + 1.0}] $half
         }
 
-        # groups left to right in lane order, so the jogs nest without crossing
+        # switches left to right in lane order, so the jogs nest without crossing
         set x [expr {$column * $pitch_x + 0.3}]
         for {set lane 0} {$lane < 4} {incr lane} {
             if {$top_row($lane) < 0} { continue }
             set bit $bits($lane)
+            # units of this bit in the half
             set units 8
             if {$bit < 4} { set units [expr {max(1, (1 << $bit) / 2)}] }
-            switch_group $bit $units $x $column $half $top_row($lane)
+            draw_switch $bit $units $x $column $half $top_row($lane)
             set x [expr {$x + 1.83}]
         }
     }
