@@ -109,9 +109,9 @@ Characterizing Ferroelectric Devices*, section II, with these changes:
 * The capacitor DAC bottom plates return to VSTART through their code
   switches, so an off switch sits at Vgs = -0.8 V.
 * The capacitor DAC is drawn as a 16 x 16 common-centroid array inside a ring
-  of dummies. Each half-column of a bit has its own switch fingers, one
-  0.5 um finger for each unit, so every unit's bottom plate is wired and
-  switched alike. The schematic has the same 32 slices.
+  of dummies. Each half-column of a bit has its own switch, a single gate
+  finger with 0.5 um of width for each unit, so every unit's bottom plate is
+  wired and switched alike. The schematic has the same 32 slices.
 * The unit bias is 10 uA, 100 nA or 1 nA directly, and the capacitor DAC is
   sized for a nominal 12.7 pF (code about 203), so the trim has about 20 % of
   range on each side.

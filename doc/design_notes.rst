@@ -212,6 +212,24 @@ Capacitance bench
    named ``frequency`` was shadowed by the frequency vector of the ac plot.
    Both runs ended without a DNL figure, as they should.
 
+Extracted switch count
+   Every code switch was drawn with one 0.5 um gate finger per unit and the
+   precharge switch with 16 fingers. The extraction keeps every finger as its
+   own transistor, so the extracted cdac held 271 transistors, and every
+   whole-circuit bench simulates it. Each code switch is now a single finger
+   with 0.5 um of width per unit (4 um for a half-column of bits 4 to 7, 0.5
+   to 2 um for the small bits of columns 7 and 8), and the precharge switch
+   has two 16 um fingers around one drain. The extracted cdac has 39
+   transistors. The width per unit and the capacitor placement are
+   unchanged. The figures below are for revision f024991 against 01c0426.
+   The DNL moved from 0.230 to 0.228 LSB (``benches/capacitance.sp``,
+   extracted cdac, ff_cold) and the area fell from 46226 to 43964 um2. The
+   taller switches raise the largest substrate tie distance from 7.97 to
+   11.47 um (``scripts/layout_rules.py`` on the drawn cdac). The trim bench
+   at tt ran in 157 s against 256 s, with the same trimmed code 190, an
+   error of 0.514 % against 0.511 % and about 1,200 accepted steps a pulse
+   against 1,190.
+
 Whole generator
 ---------------
 
