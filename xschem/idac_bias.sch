@@ -128,9 +128,11 @@ C {lab_pin.sym} 540 400 0 1 {name=l58 lab=XO}
 T {cascode replica: XO copies the source drain of a unit} 500 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 780 400 0 0 {name=C2 model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 370 0 1 {name=l59 lab=VOFF}
-C {lab_pin.sym} 780 430 0 1 {name=l60 lab=VSS}
+C {lab_pin.sym} 780 430 0 1 {name=l60 lab=VDD}
 T {cmim 45u square: supplies the gate charge of 127 turn-offs} 760 445 0 0 0.2 0.2 {}
 T {with a sag near 0.1 V} 760 465 0 0 0.2 0.2 {}
+T {bottom plate on VDD: VOFF starts at VDD on power-up, because M12 alone} 760 485 0 0 0.2 0.2 {}
+T {charges 3 pF in about 150 us at 100 nA and the off side takes the current meanwhile} 760 505 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 400 0 0 {name=M15 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 370 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 1020 400 0 0 {name=l62 lab=D0}
