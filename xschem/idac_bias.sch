@@ -78,21 +78,22 @@ C {lab_pin.sym} 240 200 0 0 {name=l28 lab=PBIAS}
 C {lab_pin.sym} 280 230 0 1 {name=l29 lab=VCASC}
 C {lab_pin.sym} 280 200 0 1 {name=l30 lab=VDD}
 T {follower load: 4 unit currents, sets the follower's small-signal settling} 240 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 200 0 0 {name=M8 l=20u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 200 0 0 {name=M8 l=5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 500 200 0 0 {name=l32 lab=T2}
 C {lab_pin.sym} 540 230 0 1 {name=l33 lab=T2}
 C {lab_pin.sym} 540 200 0 1 {name=l34 lab=VDD}
 T {divider of three equal diodes, each in its own well,} 500 245 0 0 0.2 0.2 {}
 T {puts VF a third of the way from VSTART to VDD} 500 265 0 0 0.2 0.2 {}
-T {L 20u keeps it at 10 to 40 nA at 3.3 V} 500 285 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 200 0 0 {name=M9 l=20u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {L 5u: 10 nA at ss_cold, 3.0 V to 320 nA at ff_cold, 3.6 V,} 500 285 0 0 0.2 0.2 {}
+T {enough to pull VF down from VDD in a few us after power-up} 500 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 200 0 0 {name=M9 l=5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 170 0 1 {name=l35 lab=T2}
 C {lab_pin.sym} 760 200 0 0 {name=l36 lab=VF}
 C {lab_pin.sym} 800 230 0 1 {name=l37 lab=VF}
 C {lab_pin.sym} 800 200 0 1 {name=l38 lab=T2}
 T {divider} 760 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 200 0 0 {name=M10 l=20u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 200 0 0 {name=M10 l=5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 1 {name=l39 lab=VF}
 C {lab_pin.sym} 1020 200 0 0 {name=l40 lab=VSTART}
 C {lab_pin.sym} 1060 230 0 1 {name=l41 lab=VSTART}
@@ -387,5 +388,7 @@ C {lab_pin.sym} 800 1800 0 1 {name=l228 lab=VDD}
 T {PMOS pass to VCASC} 760 1845 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1560 200 0 0 {name=C3 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 170 0 1 {name=l229 lab=VF}
-C {lab_pin.sym} 1560 230 0 1 {name=l230 lab=VSS}
+C {lab_pin.sym} 1560 230 0 1 {name=l230 lab=VDD}
 T {cmim 30u square: holds VF when VCASC is kicked through Cgs of M11} 1540 245 0 0 0.2 0.2 {}
+T {bottom plate on VDD: VF starts above its level at power-up and comes down,} 1540 265 0 0 0.2 0.2 {}
+T {because VCASC low while VF charged from VSS drifted the RAMP current by 2 %} 1540 285 0 0 0.2 0.2 {}
