@@ -12,8 +12,10 @@ Stuck bias state
    to VDD and the reference cascode shut off. The operating point at 10 uA
    converged there. The follower was made much stronger than its load, and
    every run now converges without a nodeset. A trial with 2 um cascodes fell
-   back into the stuck state at ss_cold, 10 uA, code 64, so the margin is thin
-   and a power-up transient bench is still to be written.
+   back into the stuck state at ss_cold, 10 uA, code 64, so the margin is thin.
+   The power-up bench (``benches/idac_startup.sp``, code 127, revision
+   d7815be) ends every case of every range at tt, ss_hot, ss_cold and ff_cold
+   on the full current, so none of its 48 cases falls into this state.
 
 VCASC kicked by the gate charge
    On a code change the dumped cascode gate charge lifted VCASC by 0.5 V,
@@ -56,8 +58,10 @@ Reference drain above the source drains
    source Vsd gives 127 units 0.85 % more than 127 x IBIAS in the slow range,
    0.39 % in the middle range and 0.03 % in the fast range at ff, 3.6 V, 70 C,
    and 0.43 % and 0.05 % at tt. The middle-range trim takes out its own share.
-   The idac_startup bench reads 4.4 % in the slow range at tt, which is not
-   explained yet.
+   With RAMP at 1.3 V, as in ``benches/idac_startup.sp``, the slow range ends
+   1.1 % high at tt, both at revision 01c0426 and at revision d7815be. The
+   4.4 % recorded earlier was read at revision 9f4e4d9, with another boost
+   device on PBIAS and the earlier VOFF source and capacitor.
 
 Code step settling after the source-drain change
    With the cascode wells on the source drains, the off gates on VOFF and the
@@ -122,6 +126,79 @@ Operating point at 1 nA, ff, 3.6 V, 70 C
    VDD at 1 nA fails near 0.62 V, where IBIAS and PBIAS are still near -6.4 V
    because the ideal bench sink has no compliance while the reference is
    starved. At 300 nA the whole circuit converges from scratch at this corner.
+
+Off level at power-up
+   At ss_cold the middle range of ``benches/idac_startup.sp`` ended three of
+   its four cases with 1.5 to 66 nA on RAMP instead of 12.7 uA, and at tt the
+   slow range carried almost no current for the first 2 ms (revision
+   01c0426). This was not the stuck bias state, because VCASC sat at its level
+   and the reference conducted. The VOFF capacitor returned to VSS, so VOFF
+   started at 0 V and only the 2u x 1u source copy charged its 3 pF, at a
+   fraction of a unit current. Until VOFF passed VCASC, the VSTART-side
+   cascodes had the larger gate drive and took the unit currents. In the
+   middle range at ss_cold VOFF was still at 1.86 V, below VCASC (2.04 V),
+   70 us after the supply.
+
+   The VOFF capacitor now returns to VDD, so VOFF starts at the supply and the
+   diode chain pulls it down to its level. Its level, and with it the RAMP
+   leakage, is unchanged. The slow range went from 5.89 ms to 1.60 ms at
+   ss_cold (revision 03829c7). The fast range was already within its limit
+   at ss_cold (2.0 us).
+
+Cascode level at power-up
+   With VOFF corrected, VF still held back the middle range (40.8 us at
+   ss_cold, 28.1 us at tt, revision 03829c7). Its divider of three 1u x 20u
+   diodes carries only 2.3 nA at ss_cold and 3.0 V, and it charged the 30 um
+   MIM capacitor from VSS for more than 60 us. VCASC followed VF up, every
+   source drain rose with it, and the Cgd of 127 sources pulled PBIAS up by
+   about 0.6 mV, which is 2 % of the current at 100 nA.
+
+   The VF capacitor now returns to VDD, so VF starts above its level while the
+   VDD-referred follower sets VCASC, and the divider diodes are 1u x 5u
+   (10 nA at ss_cold and 3.0 V, 320 nA at ff_cold and 3.6 V). VF then
+   settles within about 7 us at tt. The capacitor still holds VF during code
+   steps, and the middle-range code step of ``benches/blocks/idac_code_step.sp``
+   settles to 0.1 % in 2.63 us at tt (revision d7815be) against 2.70 us at
+   revision 01c0426. At tt the middle range got 2.5 us slower (30.6 us
+   against 28.1 us), because VF rising from below had pulled the current
+   down while the gate line brought it down from above, and the two errors
+   partly cancelled.
+
+Gate line settling
+   A diode reference sets how fast the RAMP current can settle, whatever the
+   other bias nodes do. Near its final value PBIAS settles with the time
+   constant of the line capacitance over the reference transconductance, and
+   from a large error it needs at least 4.6 time constants to come within 1 %.
+   The capacitance is mostly the gate of 128 unit sources, whose area is set
+   by mismatch, plus the comparator's tail boost, the follower load, the
+   source copies and the 2 pF that the start-up bench places on IBIAS.
+   ``benches/blocks/idac_gate_line.sp`` gives at tt (revision d7815be):
+
+   ======  ===========  ========  =============  =============  =====
+   IBIAS   Capacitance  gm        Time constant  4.6 constants  Limit
+   ======  ===========  ========  =============  =============  =====
+   10 uA   16.3 pF      48.9 uS   0.33 us        1.54 us        10 us
+   100 nA  11.5 pF      2.18 uS   5.28 us        24.3 us        10 us
+   1 nA    9.9 pF       25.2 nS   393 us         1.81 ms        1 ms
+   ======  ===========  ========  =============  =============  =====
+
+   The middle and slow rows cannot be met with a diode reference. The
+   start-up figures at revision d7815be are:
+
+   ========  =========  ===========  =========
+   Corner    Fast       Middle       Slow
+   ========  =========  ===========  =========
+   tt        1.82 us    30.6 us      1843 us
+   ss_hot    2.30 us    33.0 us      2184 us
+   ss_cold   2.04 us    29.5 us      1612 us
+   ff_cold   1.94 us    29.4 us      1649 us
+   ========  =========  ===========  =========
+
+   The slow range sits on its bound (1.81 ms at tt). In the middle range the worst case is
+   the 100 us supply ramp with IBIAS present. Its figure counts from 90 % of
+   the supply, so it includes the last 10 us of the ramp, during which the
+   2 pF on IBIAS draws about 60 nA from the reference and leaves the current
+   60 % high.
 
 Comparator
 ----------

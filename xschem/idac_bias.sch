@@ -86,7 +86,7 @@ C {lab_pin.sym} 540 200 0 1 {name=l34 lab=VDD}
 T {divider of three equal diodes, each in its own well,} 500 245 0 0 0.2 0.2 {}
 T {puts VF a third of the way from VSTART to VDD} 500 265 0 0 0.2 0.2 {}
 T {L 5u: 10 nA at ss_cold, 3.0 V to 320 nA at ff_cold, 3.6 V,} 500 285 0 0 0.2 0.2 {}
-T {enough to pull VF down from VDD in a few us after power-up} 500 305 0 0 0.2 0.2 {}
+T {brings VF down from VDD to its level in about 7 us at tt} 500 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 200 0 0 {name=M9 l=5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 170 0 1 {name=l35 lab=T2}
 C {lab_pin.sym} 760 200 0 0 {name=l36 lab=VF}
@@ -132,8 +132,8 @@ C {lab_pin.sym} 780 370 0 1 {name=l59 lab=VOFF}
 C {lab_pin.sym} 780 430 0 1 {name=l60 lab=VDD}
 T {cmim 45u square: supplies the gate charge of 127 turn-offs} 760 445 0 0 0.2 0.2 {}
 T {with a sag near 0.1 V} 760 465 0 0 0.2 0.2 {}
-T {bottom plate on VDD: VOFF starts at VDD on power-up, because M12 alone} 760 485 0 0 0.2 0.2 {}
-T {charges 3 pF in about 150 us at 100 nA and the off side takes the current meanwhile} 760 505 0 0 0.2 0.2 {}
+T {bottom plate on VDD so VOFF starts high at power-up, because M12 alone} 760 485 0 0 0.2 0.2 {}
+T {charges it at a fraction of a unit current while the VSTART side takes the unit currents} 760 505 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 400 0 0 {name=M15 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 370 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 1020 400 0 0 {name=l62 lab=D0}
@@ -390,5 +390,5 @@ C {sg13g2_pr/cap_cmim.sym} 1560 200 0 0 {name=C3 model=cap_cmim w=30u l=30u m=1 
 C {lab_pin.sym} 1560 170 0 1 {name=l229 lab=VF}
 C {lab_pin.sym} 1560 230 0 1 {name=l230 lab=VDD}
 T {cmim 30u square: holds VF when VCASC is kicked through Cgs of M11} 1540 245 0 0 0.2 0.2 {}
-T {bottom plate on VDD: VF starts above its level at power-up and comes down,} 1540 265 0 0 0.2 0.2 {}
-T {because VCASC low while VF charged from VSS drifted the RAMP current by 2 %} 1540 285 0 0 0.2 0.2 {}
+T {bottom plate on VDD so VF starts above its level at power-up, because a VCASC} 1540 265 0 0 0.2 0.2 {}
+T {rising from below lifts every source drain and pulls PBIAS up through Cgd} 1540 285 0 0 0.2 0.2 {}
