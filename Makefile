@@ -6,7 +6,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
-NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
+SPICE_CELLS := idac_unit
+NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS) $(SPICE_CELLS)))
 
 .PHONY: all clean
 all: $(NETLISTS)
@@ -16,6 +17,10 @@ build/%.spice: xschem/%.sch | build
 	@mkdir -p $(HOME)/.xschem
 	xschem $(XSCHEM_FLAGS) -o build $<
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
+
+# copy a hand-written leaf cell
+build/idac_unit.spice: src/idac_unit.spice | build
+	cp $< $@
 
 build:
 	mkdir -p build

@@ -3,6 +3,7 @@
 .lib cornerMOShv.lib mos_ff
 .lib cornerRES.lib res_bcs
 .lib cornerCAP.lib cap_bcs
+.lib cornerDIO.lib dio_ff
 .param vsupply=3.6
 .temp 70
 

@@ -3,6 +3,7 @@
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
 .param vsupply=3.3
 .temp 27
 
