@@ -421,3 +421,48 @@ RAMP leakage bench apart from the whole circuit
    (row ``ramp_leakage``, listed as open); ss_hot, ss_cold and ff_cold
    converge and give 8.0, 8.0 and 20.4 pA.
 
+
+Simulation cost over the CI budget
+   The clean-clone CI run of revision c04afef took about 55 minutes on 8
+   cores and about 300 minutes of CPU, against 30 minutes and 180 minutes.
+   The trim bench alone took 11,250 s in its 24 runs. One middle-range pulse
+   at tt (capacitor code 190, extracted cdac) cost 35 s of one core for
+   1,185 accepted steps, and ngspice's ``rusage`` put 85 % of it in device
+   evaluation: 667 PSP transistors, 271 of them in the extracted cdac,
+   because each unit's code switch was its own gate finger, and 384 in the
+   127 current DAC units of the schematic.
+
+   Each current DAC bit is now one instance of the unit subcircuit whose
+   devices carry the bit's unit count as their multiplier (at first the
+   instance's own ``m``, now a ``units`` parameter of the unit). The kit divides
+   each device's threshold and mobility spread by sqrt(m W L), so the bit
+   draws the spread of its units summed. Each cdac code switch is drawn as
+   one finger of 0.5 um per unit (39 extracted transistors in the cdac).
+   The trim bench at tt took 398 s for nine pulses at c04afef, 300 s with
+   only the cdac change, and 157 s with both (revision f024991).
+   The trim bench also skips the neighbour of the predicted capacitor code
+   when the predicted width lies within a quarter of the fitted step of 1 us
+   (see the trim procedure in the datasheet), which saves one of nine pulses
+   in about half of the runs.
+
+Operating point iteration limit
+   After the cdac switches were drawn as single fingers, the whole-circuit
+   operating point at tt, 70 C in the fast range failed dynamic gmin, true
+   gmin and source stepping, and the transient operating point after them
+   (op bench, both with separate and with joined current DAC units). The
+   same deck converged with reltol 1e-3 and with gmin 1e-10, so Newton was
+   running out of iterations near the solution rather than finding none. Its
+   first iteration reports a singular matrix at the down shifter's inner
+   node and the kit resistors warn of their voltage limit while the stepping
+   goes on. With ``itl1=300`` the deck converges at reltol 1e-4 in all three
+   ranges, and every sign-off run now allows 1000 iterations. The op bench
+   then converges in all three ranges at every corner at 0 and 70 C.
+
+Well diode of the current DAC unit
+   The kit's MOS model has no well, so the NWell of each unit's steering
+   pair, tied to the source drain X, had no junction to the substrate. The
+   unit now carries one. The kit's only NWell diode model (``ddnwpsub``, a
+   deep NWell) is refused by the sign-off tool's netlist check, so an N+
+   diode (``dantenna``) of 3.4 um x 3.4 um a unit stands in with the same
+   zero-bias capacitance of about 11 fF. Its leakage at 70 C is below 1 fA a
+   unit, and it flows from X to VSS, not from RAMP.
