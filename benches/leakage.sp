@@ -10,11 +10,15 @@ vleak_ground vss_leak 0 -0.8
 vleak_supply vdd_leak vss_leak {vdd}
 vhold ramp_hold 0 0
 vleak_start vstart_leak vss_leak 0.8
-vleak_stop vstop_leak vss_leak 1.8
 ileak_bias ibias_leak vss_leak 1n
 cleak_bias ibias_leak vss_leak 2p
-vleak_code leak_code_src vss_leak 0
-rleak_code leak_code_src leak_d0 2k
+* comparator threshold and code bit 0 as Norton sources
+* A voltage source that drives only gates carries next to no current, so its branch
+* current must settle to abstol alone, and at 1 nA and 70 C every stepping method failed.
+ileak_stop vss_leak vstop_leak 1.8m
+rleak_stop vstop_leak vss_leak 1k
+ileak_code vss_leak leak_d0 0
+rleak_code leak_d0 vss_leak 2k
 xleak_idac ramp_hold vstart_leak ibias_leak pbias_leak leak_d0 vss_leak vss_leak vss_leak vss_leak vss_leak vss_leak
 + vdd_leak vss_leak idac
 xleak_cdac ramp_hold vstart_leak vss_leak vss_leak vss_leak vss_leak vss_leak vss_leak vss_leak vss_leak vss_leak
@@ -26,6 +30,8 @@ xleak_comp ramp_hold vstop_leak reset_leak nbias_leak pbias_leak vdd_leak vss_le
 
 .control
 set vsupply = $&vsupply
+let code_current = $vsupply / 2000
+set code_current = $&code_current
 
 * hold RAMP at three levels, current code 0 and 1
 set leak_worst = 0
@@ -36,11 +42,11 @@ set leak_worst = 0
 option abstol=1e-14
 foreach level 0.8 1.0 1.85
   alter vleak_ground dc = -$level
-  alter vleak_code dc = 0
+  alter ileak_code dc = 0
   op
   set ramp_code0 = $&vhold#branch
   set start_code0 = $&vleak_start#branch
-  alter vleak_code dc = $vsupply
+  alter ileak_code dc = $code_current
   op
   let leak_code0_pa = $ramp_code0 * 1e12
   let leak_code1_pa = (vhold#branch - ($start_code0 - vleak_start#branch)) * 1e12
