@@ -326,3 +326,29 @@ RAMP leakage bench apart from the whole circuit
    (row ``ramp_leakage``, listed as open); ss_hot, ss_cold and ff_cold
    converge and give 8.0, 8.0 and 20.4 pA.
 
+
+Gate-only sources in the leakage bench
+   After the current DAC's bits became single instances with a multiplier,
+   the leakage bench at tt and 70 C failed every stepping method at all three
+   RAMP levels and fell back to a transient start. The failing test was on
+   the branch currents of the two voltage sources that drive only gates: the
+   comparator threshold (VSTOP) and code bit 0 through its 2 kohm. Such a
+   branch carries next to no current, so its convergence test reduces to
+   abstol alone (10 fA), and Newton did not hold it there at 1 nA. Both
+   inputs are now Norton sources (a current into 1 kohm and 2 kohm), which
+   leave no branch current to converge. Every operating point then converges
+   through dynamic gmin stepping, and the leakage at RAMP 0.8 V, code 0 is
+   8.459 pA both ways. With revision 54ba466 (schematic blocks, extracted
+   cdac), ``ramp_leakage`` is 8.46 pA at tt and 7.90 pA at ss_hot.
+
+Slow-range operating point at ff_cold
+   The slow pulses' operating point at ff_cold and 70 C is still open. The
+   same class of current unknowns makes it fail at ``abstol=1e-15``: the code
+   and select sources of the pulse fixture, and the branches of the kit's
+   rppd model in the current DAC's gate strap and the edge detector's delay
+   resistor, none of which carries DC current. With all of them removed
+   (Norton sources, plain resistors) it converges at capacitor code 205. At
+   the code 211 that the trim fit picks at ff_cold it fails even with the
+   netlist's own tolerances, so the capacitor DAC's floating bottom plates
+   (bits at 0, held only by leakage) take part as well. With the strap as a
+   plain 300 ohm resistor and code 255 it converges at the tight tolerances.
