@@ -351,4 +351,5 @@ Slow-range operating point at ff_cold
    the code 211 that the trim fit picks at ff_cold it fails even with the
    netlist's own tolerances, so the capacitor DAC's floating bottom plates
    (bits at 0, held only by leakage) take part as well. With the strap as a
-   plain 300 ohm resistor and code 255 it converges at the tight tolerances.
+   plain 300 ohm resistor and code 255 it converges at the tight tolerances
+   (scratch operating-point runs at ff_cold, 70 C, 1 nA, revision 01c0426).
