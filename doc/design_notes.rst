@@ -487,9 +487,15 @@ Operating point iteration limit
 
 Well diode of the current DAC unit
    The kit's MOS model has no well, so the NWell of each unit's steering
-   pair, tied to the source drain X, had no junction to the substrate. The
-   unit now carries one. The kit's only NWell diode model (``ddnwpsub``, a
-   deep NWell) is refused by the sign-off tool's netlist check, so an N+
-   diode (``dantenna``) of 3.4 um x 3.4 um a unit stands in with the same
-   zero-bias capacitance of about 11 fF. Its leakage at 70 C is below 1 fA a
-   unit, and it flows from X to VSS, not from RAMP.
+   pair, tied to the source drain X, has no junction to the substrate in the
+   simulated netlist. The kit's diode for an NWell-type junction
+   (``ddnwpsub``, a deep NWell) is refused by the sign-off tool's netlist
+   check. The N+ diode (``dantenna``) was tried as a stand-in of 3.4 um x
+   3.4 um a unit, but its soft-breakdown fit leaks about 10 nA at 3.3 V
+   reverse: with it the slow-range code 127 ran 47 us instead of 98 us at
+   ff_cold and 70 C (capacitor code 211, scratch runs on the sign-off deck),
+   so it was removed. ``benches/blocks/idac_well.sp`` runs the kit's
+   ``ddnwpsub`` on one unit's X at ff, 70 C: 9.3 fF and 14 pA. The leakage
+   is 1.4 % of a 1 nA unit, but the reference unit has the same well on the
+   same X voltage, so the output units lose what their sources gain and the
+   error cancels to first order.

@@ -1,6 +1,6 @@
 * Current DAC unit
 
-.subckt idac_unit RAMP VSTART PBIAS GR GS VDD VSS units=1
+.subckt idac_unit RAMP VSTART PBIAS GR GS VDD units=1
 
 * source W 12u L 2.6u: 31 um2 of gate for mismatch, Vsd,sat 0.30 V at 10 uA ss_hot
 XM1 X PBIAS VDD VDD sg13_hv_pmos w=12u l=2.6u ng=1 m={units}
@@ -12,11 +12,5 @@ XM2 RAMP GR X X sg13_hv_pmos w=2u l=0.45u ng=2 m={units}
 
 * cascode to VSTART: same as M2 so the source drain stays put when steered
 XM3 VSTART GS X X sg13_hv_pmos w=2u l=0.45u ng=2 m={units}
-
-* well of the steering pair on X, about 6 um x 4 um, to the substrate
-* The kit has no diode model for a plain NWell. Its deep-NWell data give the
-* well about 11 fF at zero bias (70 aF/um2, 471 aF/um), and an N+ diode of
-* 3.4 um x 3.4 um a unit has the same capacitance.
-XDW VSS X dantenna l=3.4u w={3.4u*units}
 
 .ends idac_unit
