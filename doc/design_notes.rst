@@ -449,6 +449,18 @@ Slow-range operating point at ff_cold
    plain 300 ohm resistor and code 255 it converges at the tight tolerances
    (scratch operating-point runs at ff_cold, 70 C, 1 nA, revision 01c0426).
 
+   With 1000 operating-point iterations allowed, the operating point at code
+   211 converges with the netlist's tolerances. Each slow pulse now runs the
+   deck's own ``.tran`` line, stops 10 ns in, and resumes with the tight
+   tolerances, which an interactive ``tran`` would not take while stopped.
+   At ff_cold and 70 C the slow bench then gives 98.25 us and a ratio error
+   of +1.13 % (3,263 and 2,573 accepted steps). ngspice prints "Too many
+   iterations without convergence" and "run simulation interrupted" at each
+   pause of this deck, where a small RC deck prints "pause requested". The
+   code 127 width of the resumed run (98.2527 us) matches a run with the
+   netlist's tolerances throughout (98.2515 us), so the message marks the
+   pause and not a failed solve.
+
 Simulation cost over the CI budget
    The clean-clone CI run of revision c04afef took about 55 minutes on 8
    cores and about 300 minutes of CPU, against 30 minutes and 180 minutes.
