@@ -2,23 +2,19 @@
 .include pulse_fixture.spice
 .include trim_fit.ctl
 
-* pulse run, set from the control block before each reset
-.param slow_stop=180u slow_cap=0.2u
-.tran 1n {slow_stop} 0 {slow_cap}
-
 .control
 set vsupply = $&vsupply
 alterparam ibias_value = 1n
 alterparam idac_code = 127
 
-* tighten the tolerances for the slow pulses after the operating point
+* tighten the tolerances for the slow pulses
 * At 0.2 % of the ramp per step the comparator is crossed quasi-statically, and with the
 * default charge and current tolerances the step stays at its cap into the regenerative
 * flip, where Newton fails and every cut fails again. These tolerances let the step
-* follow the few fC on the comparator's inner nodes before the flip. The operating point
-* can't meet abstol 1e-15 on branches that carry no current, so each pulse solves it with
-* the netlist's tolerances, stops 10 ns in and resumes with the tight ones. Only the
-* netlist's own analysis, started by run, takes options set while it is stopped.
+* follow the few fC on the comparator's inner nodes before the flip. A reset restores the
+* options of the netlist, so they are set again after each one. With abstol 1e-15 the
+* operating point at ff_cold fails on branches that carry no current, and 1e-14 moves
+* the code 1 width by 0.04 %.
 let cap127 = 0.2u * cap_scale
 let cap1 = 25u * cap_scale
 set cap127 = $&cap127
@@ -26,14 +22,9 @@ set cap1 = $&cap1
 
 * code 127, about 100 us
 alterparam ttrig = 20u
-alterparam slow_stop = 180u
-alterparam slow_cap = $cap127
 reset
-stop when time > 10n
-run
-delete all
-option chgtol=1e-16 abstol=1e-15
-resume
+option chgtol=1e-16 abstol=1e-14
+tran 1n 180u 0 $cap127
 meas tran w127 trig v(site3) val=$vhalf rise=1 targ v(site3) val=$vhalf fall=1
 let slow_steps127 = length(time)
 print slow_steps127
@@ -41,14 +32,9 @@ set w127 = $&w127
 
 * code 1, about 12.7 ms
 alterparam idac_code = 1
-alterparam slow_stop = 18m
-alterparam slow_cap = $cap1
 reset
-stop when time > 10n
-run
-delete all
-option chgtol=1e-16 abstol=1e-15
-resume
+option chgtol=1e-16 abstol=1e-14
+tran 1n 18m 0 $cap1
 meas tran w1 trig v(site3) val=$vhalf rise=1 targ v(site3) val=$vhalf fall=1
 let slow_steps1 = length(time)
 print slow_steps1

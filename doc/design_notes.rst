@@ -437,8 +437,8 @@ Gate-only sources in the leakage bench
    cdac), ``ramp_leakage`` is 8.46 pA at tt and 7.90 pA at ss_hot.
 
 Slow-range operating point at ff_cold
-   The slow pulses' operating point at ff_cold and 70 C is still open. The
-   same class of current unknowns makes it fail at ``abstol=1e-15``: the code
+   The slow pulses' operating point at ff_cold and 70 C failed. The same
+   class of current unknowns makes it fail at ``abstol=1e-15``: the code
    and select sources of the pulse fixture, and the branches of the kit's
    rppd model in the current DAC's gate strap and the edge detector's delay
    resistor, none of which carries DC current. With all of them removed
@@ -450,16 +450,15 @@ Slow-range operating point at ff_cold
    (scratch operating-point runs at ff_cold, 70 C, 1 nA, revision 01c0426).
 
    With 1000 operating-point iterations allowed, the operating point at code
-   211 converges with the netlist's tolerances. Each slow pulse now runs the
-   deck's own ``.tran`` line, stops 10 ns in, and resumes with the tight
-   tolerances, which an interactive ``tran`` would not take while stopped.
-   At ff_cold and 70 C the slow bench then gives 98.25 us and a ratio error
-   of +1.13 % (3,263 and 2,573 accepted steps). ngspice prints "Too many
-   iterations without convergence" and "run simulation interrupted" at each
-   pause of this deck, where a small RC deck prints "pause requested". The
-   code 127 width of the resumed run (98.2527 us) matches a run with the
-   netlist's tolerances throughout (98.2515 us), so the message marks the
-   pause and not a failed solve.
+   211 converges with the netlist's tolerances and with ``abstol=1e-14``,
+   but still not with 1e-15. The slow pulses now run with ``chgtol=1e-16
+   abstol=1e-14``. At tt, 70 C (capacitor code 190) code 1 gave 12.3776 ms
+   with 1e-14 and 12.3824 ms with 1e-15, 0.04 % apart (scratch runs on the
+   sign-off deck). A first cure solved the operating point with the
+   netlist's tolerances, stopped the deck's own ``.tran`` 10 ns in and
+   resumed it with the tight ones. It worked at ff_cold, but at tt the
+   resumed code 1 run never started its pulse although the trigger arrived,
+   so it was dropped.
 
 Simulation cost over the CI budget
    The clean-clone CI run of revision c04afef took about 55 minutes on 8

@@ -11,18 +11,10 @@ STATUSES = ["met", "missed", "measured", "not measured"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
-# Benches kept out of the configuration, with the reason
-ABSENT = [
-    "The current DAC (idac) has no bench here, because the block is being redesigned. "
-    "Its own benches (``benches/blocks/idac_*.sp``) are left out, and the current DAC takes part "
-    "only inside the whole generator of the fast bench.",
-]
-
-# Benches of the configuration that a default run leaves out, with the reason
+# Benches of the configuration that a run can leave out, with the reason
 OPTIONAL = {
-    "slow": "The slow-range bench of the whole generator (``benches/slow.sp``) is being reworked, "
-            "so the default run leaves it out. "
-            "``make crossings CROSSINGS_WHOLE=\"fast slow\"`` runs it at the same corners as the fast bench.",
+    "slow": "The slow-range bench of the whole generator (``benches/slow.sp``) was left out of this run "
+            "by ``CROSSINGS_WHOLE``; a plain ``make crossings`` runs it at the same corners as the fast bench.",
 }
 
 
@@ -342,7 +334,7 @@ def write_document(config_path, runs, target):
 
     # what was left out
     lines += ["Not run", "-------", ""]
-    notes = list(ABSENT)
+    notes = []
     for bench in benches:
         if bench not in planned:
             notes.append(OPTIONAL.get(bench, f"The bench {bench} is in the configuration but was not run."))
@@ -350,6 +342,8 @@ def write_document(config_path, runs, target):
             missing = [corner for corner in names if corner not in planned[bench]]
             notes.append(f"The {bench} bench ran only at {', '.join(planned[bench])}, "
                          f"and not at {', '.join(missing)}.")
+    if not notes:
+        notes = ["Every bench of the configuration ran at every corner."]
     lines += [f"* {note}" for note in notes] + [""]
 
     # wrap the paragraphs, leaving tables and lists alone
