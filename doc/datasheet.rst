@@ -60,17 +60,21 @@ You must observe these conditions:
 * The trigger period must exceed the width plus 100 ns.
 * Change the codes and SEL only between pulses. After an IDAC code change,
   wait for the code-to-trigger settling time before the next trigger. In the
-  middle range the RAMP current is within 0.1 % of its final value 2.7 us
+  middle range the RAMP current is within 0.1 % of its final value 2.6 us
   after a change from 63 to 64 (schematic, tt,
-  ``benches/blocks/idac_code_step.sp``), and a trigger 100 ns after that
+  ``benches/blocks/idac_code_step.sp``, revision d7815be), and a trigger
+  100 ns after that
   change gave a width 0.09 % short of the settled one in the main bench at
   tt. In the slow range the same step took 0.85 ms to 0.1 % before the
   off-level node VOFF was given its present hold capacitor, and it has not
   been measured since, so allow 1 ms.
-* After a range change, start from the new operating point. From the fast to
-  the slow range the bias line settles to 1 % in 1.8 ms at tt and 2.2 ms at
-  ss_hot (block simulation of the current DAC), and from slow to fast in
-  2 us.
+* After a range change or at power-up, start from the new operating point.
+  The RAMP current comes within 1 % of its final value 2.3 us after the
+  later of supply and IBIAS in the fast range, 33 us in the middle range and
+  2.2 ms in the slow range, worst over the corners (schematic,
+  ``benches/idac_startup.sp``, revision b51c09a). The middle and slow figures
+  are set by the gate line of the current DAC, whose 10 to 12 pF the reference
+  unit charges with its own transconductance.
 * Drive VSTART from at most 5 ohm. It carries 127 x IBIAS at all times, so its
   source resistance shifts the ramp start by 1.27 mA x R in the fast range
   (0.6 % of the width at 5 ohm). The benches use 2 ohm with a 1 nF bypass.
