@@ -206,10 +206,12 @@ def drawn_text(config_path):
     with open(config_path, "rb") as stream:
         drawn = [cell["name"] for cell in tomllib.load(stream).get("cell", []) if cell.get("layout")]
     if not drawn:
-        return ("Every figure is schematic: the leaf cells are the netlists of their xschem schematics "
-                "with the estimated wire loads of the decks, and none comes from an extracted layout. ")
+        return ("Every figure is schematic: the leaf cells are their schematic netlists (xschem or "
+                "hand-written SPICE) with the estimated wire loads of the decks, and none comes from an "
+                "extracted layout. ")
     return (f"The {', '.join(drawn)} cell is extracted from its drawn layout in each run. Every other "
-            "leaf cell is the netlist of its xschem schematic with the estimated wire loads of the decks. ")
+            "leaf cell is its schematic netlist (xschem or hand-written SPICE) with the estimated wire "
+            "loads of the decks. ")
 
 
 def write_document(config_path, runs, target):
