@@ -142,7 +142,22 @@ crossing runs, which is written by ``make crossings``.
 
 The step of every whole-circuit simulation is capped and set by gear
 integration of order 2 with a tight truncation-error tolerance (design notes,
-Whole generator). Halving the cap moved no width by more than 0.003 %
-(``make step-check`` on the trim and fast benches at tt: trimmed error
-0.54103 against 0.54105 %, fast width 10.268 against 10.269 ns, main and slow
-benches not run with a halved cap).
+Whole generator). ``make step-check`` runs each whole-circuit bench at tt with
+its cap as set and halved (revision 04dbbf6, schematic blocks, extracted
+cdac):
+
+=====================================  ===============  ===============
+Width                                  Cap as set       Cap halved
+=====================================  ===============  ===============
+Main bench, first pulse                1.07602 us       1.07602 us
+Trim, worst code error after trim      0.51431 %        0.51419 %
+Fast range, code 127                   10.301 ns        10.301 ns
+Slow range, code 127                   98.0099 us       98.0120 us
+Slow range, code 1                     12.319 ms        12.541 ms
+=====================================  ===============  ===============
+
+Every width holds within 0.003 % except the slow range's code 1. Its width
+moved by 1.8 %, and with the cap at a quarter and an eighth it gave 12.424
+and 12.470 ms, so it scatters by about 1 % rather than converging (design
+notes, Slow code 1 against the step cap). Its ratio row has a limit of 8 %,
+and the scatter is listed as an open item.
