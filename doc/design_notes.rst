@@ -466,11 +466,11 @@ Slow code 1 against the step cap
    tt and 70 C it gave 12.319, 12.541, 12.424 and 12.470 ms with caps of 25,
    12.5, 6.25 and 3.125 us (3,164 to 8,159 accepted steps), while code 127
    stayed at 98.010 us within 0.003 % at every cap. At code 1 the ramp rises
-   at 0.08 mV/us and the comparator's tail carries 8 nA, so its inner nodes
-   move on a millisecond scale near the flip, and the point where the
-   regeneration takes over shifts by about 10 mV of RAMP with the step. The
-   ratio error stays between -1.0 and +0.8 % at every cap, against 8 %. No
-   cure was found here, and the scatter is listed as an open item.
+   at 0.08 mV/us, so 1 % of the width is about 10 mV of RAMP. The
+   comparator's tail carries only 8 nA there, and its slow inner nodes near
+   the flip are the likely seat of the scatter, which no run has shown yet.
+   The ratio error stays between -1.0 and +0.8 % at every cap, against 8 %.
+   No cure was found here, and the scatter is listed as an open item.
 
 Simulation cost over the CI budget
    The clean-clone CI run of revision c04afef took about 55 minutes on 8
