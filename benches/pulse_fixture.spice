@@ -20,7 +20,11 @@ cvddl vddl 0 1n
 vvstart vstart_src 0 0.8
 rvstart vstart_src vstart 2
 cvstart vstart 0 1n
-vvstop vstop_src 0 1.8
+* VSTOP comes up 10 ns after the supplies
+* The loop of latch, ramp and comparator has a second, unstable equilibrium (RUN and
+* PRE half on, RAMP at VSTOP), and the operating point can land on it and stay. With
+* VSTOP at 0 V the comparator holds the latch reset, so the operating point is unique.
+vvstop vstop_src 0 pwl(0 0 10n 0 20n 1.8)
 rvstop vstop_src vstop 100
 ibias ibias 0 {ibias_value}
 cibias ibias 0 2p

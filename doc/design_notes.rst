@@ -460,6 +460,22 @@ Slow-range operating point at ff_cold
    resumed code 1 run never started its pulse although the trigger arrived,
    so it was dropped.
 
+Operating point on the unstable equilibrium
+   In the CI run of revision 057a138, mismatch sample 19 of the trim bench
+   lost its code 31 pulse: the trigger arrived and nothing happened. The
+   operating point of that pulse had RUN at 1.61 V, PRE at 1.53 V and RAMP at
+   1.83 V, with RESET at 0.54 V. The loop of latch, precharge switch, ramp and
+   comparator has this second equilibrium: the half-open precharge switch
+   drops the current DAC's 12.7 uA to hold RAMP just above VSTOP, where the
+   comparator half resets the latch. It is unstable, but a transient that
+   starts exactly on it stays there, and with 1000 iterations allowed the
+   solver can now reach it. The benches now bring VSTOP up from 0 V between
+   10 and 20 ns, so the comparator holds the latch reset while the operating
+   point is solved and the reset state is the only solution. The same pulse
+   then gave 4.0616 us (-0.86 %) with 1,339 accepted steps instead of about
+   1,200 (scratch run on that sample's deck). The op bench solves the same
+   power-up point.
+
 Slow code 1 against the step cap
    ``make step-check`` at revision 04dbbf6 held every width within 0.003 %
    when the step cap was halved, except the slow range's code 1 pulse. At
