@@ -35,19 +35,19 @@ def run_times(folder):
 
 
 def accepted_steps(log):
-    """Accepted steps of each pulse as the bench printed them."""
+    """Accepted steps of each transient as the bench printed them."""
     steps = []
     with open(log, errors="replace") as stream:
         for line in stream:
-            match = re.search(r"\bin (\d+) steps\b|\bsteps = ([0-9.eE+]+)", line)
+            match = re.search(r"\bin (\d+) steps\b|\b(?:\w+_)?steps\w* = ([0-9.eE+]+)", line)
             if match:
                 steps.append(int(float(match.group(1) or match.group(2))))
     return steps
 
 
 def table(times):
-    """Markdown table of runs, summed and longest seconds and steps a pulse by bench."""
-    lines = ["| Bench | Runs | Seconds, summed | Longest run, s | Accepted steps a pulse |",
+    """Markdown table of runs, summed and longest seconds and steps of each transient by bench."""
+    lines = ["| Bench | Runs | Seconds, summed | Longest run, s | Accepted steps of each transient |",
              "|---|---|---|---|---|"]
     total = 0.0
     for bench, runs in sorted(times.items(), key=lambda item: -sum(run[1] for run in item[1])):

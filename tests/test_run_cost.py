@@ -22,16 +22,17 @@ def make_run(folder, bench, run, seconds, log_text="done\n"):
 
 def test_seconds_and_steps_of_known_runs(tmp_path):
     make_run(tmp_path, "trim", "tt", 300, "fit at cdac 165: width 8.7E-07 s in 1205 steps\n"
-             "code 16 width_us = 7.9 error_code_pct = -0.5 steps = 1192\n")
+             "code 16 width_us = 7.9 error_code_pct = -0.5 steps = 1192\n"
+             "slow_steps127 = 3.6010000000e+03\n")
     make_run(tmp_path, "trim", "tt_sample_1", 100)
     make_run(tmp_path, "fast", "tt", 40)
     times = run_cost.run_times(str(tmp_path))
     assert sorted(times) == ["fast", "trim"]
     assert [round(run[1]) for run in times["trim"]] == [300, 100]
-    assert times["trim"][0][2] == [1205, 1192]
+    assert times["trim"][0][2] == [1205, 1192, 3601]
     text = run_cost.table(times)
     lines = text.splitlines()
-    assert lines[2].startswith("| trim | 2 | 400 | 300 (tt) | 1,192 to 1,205 |")
+    assert lines[2].startswith("| trim | 2 | 400 | 300 (tt) | 1,192 to 3,601 |")
     assert lines[3].startswith("| fast | 1 | 40 | 40 (tt) | not printed |")
     assert lines[4] == "| all | 3 | 440 | | |"
 

@@ -41,10 +41,50 @@ such as `_temp_70` moves a corner to that temperature. A row with no value is
 open, with the reason from `signoff/pending`.
 
 <!-- results table: written by scripts/results_table.py, do not edit by hand -->
+Configuration `signoff/pulsegen.toml`, the CI run (.ci/run on a clean clone) of revision 0887273 on 2026-12-24:
+
+| Figure | Value | Where | Typical (tt) | Runs | View | Limit | Status |
+|---|---|---|---|---|---|---|---|
+| Pulse at the selected site, independent of trigger width, re-arms, other sites quiet (typical) | 1 | tt | 1 | 1 | schematic, extracted cdac | at least 1 | met |
+| Pulse at the selected site, independent of trigger width, re-arms, other sites quiet | 1 | tt | 1 | 4 | schematic, extracted cdac | at least 1 | met |
+| Width error after trim, middle range codes 16 to 127 | 0.7729 | ff_cold | 0.525 | 4 | schematic, extracted cdac | at most 3 % | met |
+| Width error after trim, middle range codes 16 to 127, mismatch samples | 1.602 | tt sample 5 | 20 values | 20 | schematic, extracted cdac | at most 4 % | met |
+| Fast range code 127, trigger to end of pulse at the farthest site | 11.46 | ss_cold | 11.33 | 4 | schematic, extracted cdac | at most 14 ns | met |
+| Pulse peak at the farthest site, share of the supply, into 1 pF | 100.5 | ff_cold | 100.6 | 4 | schematic, extracted cdac | at least 95 % | met |
+| Rising edge at the farthest site, 10 to 90 %, into 1 pF | 0.7377 | ss_hot | 0.5336 | 4 | schematic, extracted cdac | at most 2 ns | met |
+| Falling edge at the farthest site, 90 to 10 %, into 1 pF | 0.5608 | ss_hot | 0.4223 | 4 | schematic, extracted cdac | at most 2 ns | met |
+| Slow range code 1 against 127 times its own code 127 width, at 70 C | 1.216 | ff_cold temp=70 | 1.013 | 4 | schematic, extracted cdac | at most 8 % | met |
+| Supply current between pulses, middle range, bench currents excluded | 56.16 | tt | 56.16 | 1 | schematic, extracted cdac | at most 80 uA | met |
+| Bias current within 10 % of final after the supply reaches 90 %, fast and slow supply ramps | 0.3857 | ss_hot | 2 values | 8 | schematic, extracted cdac | at most 10 us | met |
+| Real-number model against transistors, 1 us width | not measured | | | 0 | | at most 2 % | open: the real-number model and its command bench are not built yet |
+| Trim search result against the best capacitor code, self-checking bench | not measured | | | 0 | | at most 1 codes | open: the trim search logic and its self-checking bench are not built yet |
+| Failed checks in the self-checking bench of the trim search | not measured | | | 0 | | at most 0 | open: the trim search logic and its self-checking bench are not built yet |
+| Outputs unknown after reset, Icarus | not measured | | | 0 | | at most 0 | open: the trim search logic and its Icarus reset test are not built yet |
+| Routing violations after the stock OpenROAD flow | not measured | | | 0 | | at most 0 | open: the trim search logic has no OpenROAD flow script yet |
+| Worst setup slack at the slow and fast corners, 5 % derate, 200 MHz | not measured | | | 0 | | at least 0 ns | open: the trim search logic has no OpenROAD flow script yet |
+| Worst hold slack at the slow and fast corners, 5 % derate | not measured | | | 0 | | at least 0 ns | open: the trim search logic has no OpenROAD flow script yet |
+| Reciprocal width against current code, INL over the middle range (model) | not measured | | | 0 | | at most 0.5 LSB | not measured (stretch) |
+| Width error of code 127 before trim, middle range (typical) | 7.574 | tt | 7.574 | 1 | schematic, extracted cdac | at most 10 % | met (stretch) |
+| Fast range code 127 after the middle-range trim, 50 % to 50 % at the farthest site, within 15 % of 10 ns | 10.37 | ff_cold | 10.26 | 4 | schematic, extracted cdac | 8.5 to 11.5 ns | met |
+| Slow range code 127 after the middle-range trim at 70 C, within 5 % of 100 us | 98.34 | ss_hot temp=70 | 97.99 | 4 | schematic, extracted cdac | 95 to 105 us | met |
+| Ranges (fast, middle, slow) whose whole-circuit operating point converges, at 0 and 70 C | 3 | tt temp=0 | 2 values | 8 | schematic, extracted cdac | at least 3 | met |
+| Fast range RAMP current within 1 % of final after the later of supply at 90 % and IBIAS, worst of four cases; same settling as the bias generator | 2.298 | ss_hot | 1.817 | 4 | schematic, extracted cdac | at most 10 us | met |
+| Middle range RAMP current within 1 % of final after the later of supply at 90 % and IBIAS, worst of four cases; same settling as the bias generator | 33.01 | ss_hot | 30.56 | 4 | schematic, extracted cdac | at most 10 us | missed, open: out of reach with the diode-connected reference, best 33.0 us at ss_hot against 10 us (tt 30.6, ss_cold 29.5, ff_cold 29.4 us; signoff sim idac_startup, revision b51c09a) after three recorded attempts: 68.9 us at tt with the 30 um VF capacitor on VSS (revision c04afef), 28.1 us at tt with the VOFF capacitor tied to VDD (03829c7), 30.6 us at tt with the VF capacitor also on VDD and a 1u x 5u divider (d7815be). The reference settles its gate line (11.5 pF with the tail boost and the bench's 2 pF, 2.18 uS at tt) to 1 % in no less than 24.3 us at 100 nA (benches/blocks/idac_gate_line.sp); 10 us needs a buffer on PBIAS, a change of the architecture |
+| Slow range RAMP current within 1 % of final after the later of supply at 90 % and IBIAS, worst of four cases; the datasheet's 1 ms bias-line settling | 2184 | ss_hot | 1843 | 4 | schematic, extracted cdac | at most 1000 us | missed, open: out of reach with the diode-connected reference, best 2184 us at ss_hot against 1000 us (tt 1843, ss_cold 1612, ff_cold 1649 us; signoff sim idac_startup, revision b51c09a) after three recorded attempts: 1775 us at tt (revision c04afef), 1841 us at tt (03829c7), 1843 us at tt (d7815be). The gate line (9.9 pF, 25.2 nS at tt and 1 nA) settles to 1 % in no less than 1.81 ms; 1 ms needs a buffer on PBIAS |
+| Leakage into or out of RAMP at 70 C: current DAC at codes 0 and 1, capacitor DAC with the precharge switch open, comparator input, RAMP at 0.8, 1.0 and 1.85 V | 20.2 | ff_cold temp=70 | 8.607 | 4 | schematic, extracted cdac | at most 30 pA | met |
+
+Configuration `signoff/cdac.toml`, the CI run (.ci/run on a clean clone) of revision 0887273 on 2026-12-24:
+
+| Figure | Value | Where | Typical (tt) | Runs | View | Limit | Status |
+|---|---|---|---|---|---|---|---|
+| Worst differential nonlinearity of ramp-node capacitance over all 255 code steps | 0.2279 | ff_cold | 0.2072 | 4 | extracted layout | at most 0.5 LSB | met |
+| LU.b: largest distance from any point of N+ Activ outside NWell to a contacted substrate tie | 11.47 | tt | 11.47 | 4 | extracted layout | at most 20 um | met |
+| Spaces beside wide lines under 0.22 um on Metal1, 0.24 um on Metal2 to Metal5, 0.6 um past 10 um of width and run, and 5 um on TopMetal2 | 0 | tt | 0 | 4 | extracted layout | at most 0 | met |
 <!-- end of results table -->
 
 The drawn capacitor DAC is shown below (`make layout_picture`). Its area is
-given by the `cdac.area_um2` figure of the cdac configuration.
+43,964 um2 (figure `cdac.area_um2` of the cdac configuration in the same CI
+run), the 244.9 um by 179.5 um bounding box of the array with its switches and ties.
 
 ![Drawn capacitor DAC](doc/cdac_layout.png)
 
@@ -55,7 +95,29 @@ The plot below is the first pulse of the main bench at tt, written by
 
 ### Simulation cost
 
-CI_COST_PLACEHOLDER
+The CI run of revision 0887273 on a clean clone took 877 s (14.6 minutes) on
+8 cores, and its user CPU time was 93.3 minutes (`times` at the end of
+`.ci/run`). `signoff run signoff/pulsegen.toml` took 837 s of it, including
+the planted fault's run of the main bench (167 s), and the capacitor DAC's
+configuration 12 s. A middle-range pulse of the trim bench costs 1,290 to
+1,400 accepted steps and about 18 s of one core, and a slow-range pulse up to
+3,630 steps. The main bench runs its eleven pulses in one transient.
+
+<!-- cost table: written by scripts/run_cost.py, do not edit by hand -->
+Wall seconds of each bench run of configuration `signoff/pulsegen.toml` in the CI run (.ci/run on a clean clone) of revision 0887273 on 2026-12-24, one ngspice thread a run.
+
+| Bench | Runs | Seconds, summed | Longest run, s | Accepted steps of each transient |
+|---|---|---|---|---|
+| trim | 24 | 3833 | 187 (ff_cold) | 1,286 to 1,395 |
+| main | 4 | 829 | 221 (ss_cold) | 15,813 to 16,542 |
+| slow | 4 | 383 | 99 (ff_cold_temp_70) | 1,313 to 3,630 |
+| fast | 4 | 190 | 56 (tt) | 1,098 to 1,395 |
+| idac_startup | 4 | 121 | 33 (ss_cold) | not printed |
+| op | 8 | 53 | 10 (tt_temp_0) | not printed |
+| leakage | 4 | 16 | 5 (tt_temp_70) | not printed |
+| startup | 4 | 6 | 2 (ss_hot) | not printed |
+| all | 56 | 5432 | | |
+<!-- end of cost table -->
 
 ## Use
 
@@ -95,7 +157,8 @@ configurations:
 
     make results
 
-`make` alone netlists every schematic into `build/` and draws the capacitor
+`make` alone netlists every schematic into `build/`, copies the hand-written
+current DAC unit there, and draws the capacitor
 DAC into `build/layout/cdac.gds`. CI (`.ci/run`) netlists
 from source, runs `signoff run` on every configuration in `signoff/`, prints
 `signoff/pending` and runs `make test`.
@@ -105,10 +168,10 @@ from source, runs `signoff run` on every configuration in `signoff/`, prints
 | Folder | Contents |
 |---|---|
 | xschem/ | Leaf cells, one schematic each |
-| src/ | Current DAC and top level in SPICE, with estimated wire loads |
+| src/ | Current DAC unit, current DAC and top level in SPICE, with estimated wire loads |
 | layout/ | Magic script that draws the capacitor DAC |
 | benches/ | Decks of the specification rows, bench models of the site devices, the crossing configuration |
 | benches/blocks/ | Block testbenches used while sizing, run by hand and by `make crossings` |
-| scripts/ | Pulse measurement of the main bench and its plot, the crossing runs and their table, the layout rule measurements, the layout picture and the results table |
+| scripts/ | Pulse measurement of the main bench and its plot, the crossing runs and their table, the layout rule measurements, the layout picture, the results table and the cost table |
 | signoff/ | Sign-off configuration, locked limits and the list of open items |
 | tests/ | Tests of the measurements, test cases and planted faults |
