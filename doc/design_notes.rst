@@ -486,7 +486,11 @@ Slow code 1 against the step cap
    comparator's tail carries only 8 nA there, and its slow inner nodes near
    the flip are the likely seat of the scatter, which no run has shown yet.
    The ratio error stays between -1.0 and +0.8 % at every cap, against 8 %.
-   No cure was found here, and the scatter is listed as an open item.
+   With reltol 1e-5 instead of 1e-4 the code 1 width at caps of 25 and
+   12.5 us was 12.3189 and 12.5400 ms against 12.3186 and 12.5415 ms (tt,
+   70 C, capacitor code 189, scratch runs on the sign-off deck of revision
+   0887273), so the width follows the cap and not the tolerance. No cure was
+   found here, and the scatter is listed as an open item.
 
 Simulation cost over the CI budget
    The clean-clone CI run of revision c04afef took about 55 minutes on 8
