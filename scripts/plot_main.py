@@ -18,7 +18,7 @@ def main(argv):
         axis.plot(time[window] * 1e6, signals[site][window], label=f"SITE{site}")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.set_title("Middle range, IDAC 127, tt, schematic (make main)")
+    axis.set_title("Middle range, IDAC 127, tt, schematic blocks, extracted cdac (make main)")
     axis.legend(loc="upper right", fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()

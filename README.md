@@ -89,7 +89,7 @@ run), the 244.9 um by 179.5 um bounding box of the array with its switches and t
 ![Drawn capacitor DAC](doc/cdac_layout.png)
 
 The plot below is the first pulse of the main bench at tt, written by
-`make main`.
+`make main` at revision 0887273 (schematic blocks, extracted cdac).
 
 ![First pulse of the main bench](doc/main_pulse.png)
 
