@@ -62,7 +62,7 @@ step-check: all
 CROSSINGS_CONFIG := benches/crossings.toml
 CROSSINGS_CORNERS := tt ss_cold ff_hot ss_bcs ff_wcs
 CROSSINGS_BLOCKS := ls_up ls_down edge_detect pulse_latch bias_gen comparator cdac driver idac
-# whole-generator benches and their corners; add slow with CROSSINGS_WHOLE="fast slow"
+# whole-generator benches and their corners; leave slow out with CROSSINGS_WHOLE=fast
 CROSSINGS_WHOLE ?= fast slow
 CROSSINGS_WHOLE_CORNERS := ss_bcs ff_wcs
 CROSSINGS_JOBS ?= 2
