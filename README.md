@@ -41,7 +41,7 @@ such as `_temp_70` moves a corner to that temperature. A row with no value is
 open, with the reason from `signoff/pending`.
 
 <!-- results table: written by scripts/results_table.py, do not edit by hand -->
-Configuration `signoff/pulsegen.toml`, the CI run (.ci/run on a clean clone) of revision 0887273 on 2026-12-24:
+Configuration `signoff/pulsegen.toml`, the CI run (.ci/run on a clean clone) of revision 997c440 on 2026-12-24:
 
 | Figure | Value | Where | Typical (tt) | Runs | View | Limit | Status |
 |---|---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ Configuration `signoff/pulsegen.toml`, the CI run (.ci/run on a clean clone) of 
 | Slow range RAMP current within 1 % of final after the later of supply at 90 % and IBIAS, worst of four cases; the datasheet's 1 ms bias-line settling | 2184 | ss_hot | 1843 | 4 | schematic, extracted cdac | at most 1000 us | missed, open: out of reach with the diode-connected reference, best 2184 us at ss_hot against 1000 us (tt 1843, ss_cold 1612, ff_cold 1649 us; signoff sim idac_startup, revision b51c09a) after three recorded attempts: 1775 us at tt (revision c04afef), 1841 us at tt (03829c7), 1843 us at tt (d7815be). The gate line (9.9 pF, 25.2 nS at tt and 1 nA) settles to 1 % in no less than 1.81 ms; 1 ms needs a buffer on PBIAS |
 | Leakage into or out of RAMP at 70 C: current DAC at codes 0 and 1, capacitor DAC with the precharge switch open, comparator input, RAMP at 0.8, 1.0 and 1.85 V | 20.2 | ff_cold temp=70 | 8.607 | 4 | schematic, extracted cdac | at most 30 pA | met |
 
-Configuration `signoff/cdac.toml`, the CI run (.ci/run on a clean clone) of revision 0887273 on 2026-12-24:
+Configuration `signoff/cdac.toml`, the CI run (.ci/run on a clean clone) of revision 997c440 on 2026-12-24:
 
 | Figure | Value | Where | Typical (tt) | Runs | View | Limit | Status |
 |---|---|---|---|---|---|---|---|
@@ -95,28 +95,28 @@ The plot below is the first pulse of the main bench at tt, written by
 
 ### Simulation cost
 
-The CI run of revision 0887273 on a clean clone took 877 s (14.6 minutes) on
-8 cores, and its user CPU time was 93.3 minutes (`times` at the end of
-`.ci/run`). `signoff run signoff/pulsegen.toml` took 837 s of it, including
-the planted fault's run of the main bench (167 s), and the capacitor DAC's
+The CI run of revision 997c440 on a clean clone took 732 s (12.2 minutes) on
+8 cores, and its user CPU time was 76.4 minutes (`times` at the end of
+`.ci/run`). `signoff run signoff/pulsegen.toml` took 696 s of it, including
+the planted fault's run of the main bench (133 s), and the capacitor DAC's
 configuration 12 s. A middle-range pulse of the trim bench costs 1,290 to
-1,400 accepted steps and about 18 s of one core, and a slow-range pulse up to
-3,630 steps. The main bench runs its eleven pulses in one transient.
+1,400 accepted steps, and a slow-range pulse up to 3,630 steps. The main
+bench runs its eleven pulses in one transient.
 
 <!-- cost table: written by scripts/run_cost.py, do not edit by hand -->
-Wall seconds of each bench run of configuration `signoff/pulsegen.toml` in the CI run (.ci/run on a clean clone) of revision 0887273 on 2026-12-24, one ngspice thread a run.
+Wall seconds of each bench run of configuration `signoff/pulsegen.toml` in the CI run (.ci/run on a clean clone) of revision 997c440 on 2026-12-24, one ngspice thread a run.
 
 | Bench | Runs | Seconds, summed | Longest run, s | Accepted steps of each transient |
 |---|---|---|---|---|
-| trim | 24 | 3833 | 187 (ff_cold) | 1,286 to 1,395 |
-| main | 4 | 829 | 221 (ss_cold) | 15,813 to 16,542 |
-| slow | 4 | 383 | 99 (ff_cold_temp_70) | 1,313 to 3,630 |
-| fast | 4 | 190 | 56 (tt) | 1,098 to 1,395 |
-| idac_startup | 4 | 121 | 33 (ss_cold) | not printed |
-| op | 8 | 53 | 10 (tt_temp_0) | not printed |
-| leakage | 4 | 16 | 5 (tt_temp_70) | not printed |
+| trim | 24 | 3118 | 143 (tt_sample_5) | 1,286 to 1,395 |
+| main | 4 | 617 | 157 (tt) | 15,813 to 16,542 |
+| slow | 4 | 320 | 82 (tt_temp_70) | 1,313 to 3,630 |
+| fast | 4 | 184 | 55 (ff_cold) | 1,098 to 1,395 |
+| idac_startup | 4 | 106 | 27 (tt) | not printed |
+| op | 8 | 46 | 8 (tt_temp_0) | not printed |
+| leakage | 4 | 15 | 4 (tt_temp_70) | not printed |
 | startup | 4 | 6 | 2 (ss_hot) | not printed |
-| all | 56 | 5432 | | |
+| all | 56 | 4412 | | |
 <!-- end of cost table -->
 
 ## Use
