@@ -20,7 +20,7 @@ module pulsegen #(
 
   localparam int RANGES = 3;
   localparam int POINTS = 8;
-  localparam int SLOPES = 4;
+  localparam int SLOPES = 3;
   localparam int STEPS = 400;
 
   // Parameters measured on the blocks at one corner
@@ -31,10 +31,10 @@ module pulsegen #(
   real cap_fixed;                          // RAMP capacitance outside the cdac, F
   real cap_zero;                           // cdac at code 0, F
   real cap_bit [8];                        // added by each cdac bit, F
-  real start_shift;                        // RAMP just after precharge opens, less VSTART, V
-  real trip_shift;                         // upper trip point less VSTOP, V
-  real comp_slope [SLOPES];                // ramp slopes of the comparator table, V/s
-  real comp_excess [SLOPES];               // delay past the trip point, s
+  real start_charge;                       // charge the opening precharge switch puts on RAMP, C
+  real trip_shift [RANGES];                // upper trip point less VSTOP, V
+  real comp_slope [RANGES][SLOPES];        // ramp slopes of the comparator table, V/s
+  real comp_excess [RANGES][SLOPES];       // delay past the trip point, s
   real set_site;                           // TRIG to site rising, s
   real set_ramp;                           // TRIG to precharge open, s
   real reset_site;                         // comparator output to site falling, s
@@ -65,10 +65,10 @@ module pulsegen #(
         "cap_fixed":    cap_fixed = value;
         "cap_zero":     cap_zero = value;
         "cap_bit":      cap_bit[a] = value;
-        "start_shift":  start_shift = value;
-        "trip_shift":   trip_shift = value;
-        "comp_slope":   begin comp_slope[a] = value; if (a + 1 > slopes_used) slopes_used = a + 1; end
-        "comp_excess":  comp_excess[a] = value;
+        "start_charge": start_charge = value;
+        "trip_shift":   trip_shift[a] = value;
+        "comp_slope":   begin comp_slope[a][b] = value; if (b + 1 > slopes_used) slopes_used = b + 1; end
+        "comp_excess":  comp_excess[a][b] = value;
         "set_site":     set_site = value;
         "set_ramp":     set_ramp = value;
         "reset_site":   reset_site = value;
@@ -105,15 +105,15 @@ module pulsegen #(
   endfunction
 
   // Comparator delay past its trip point, linear in the logarithm of the slope
-  function automatic real comp_delay(input real slope);
+  function automatic real comp_delay(input int range, input real slope);
     int j;
     real share;
-    if (slopes_used == 1 || slope <= comp_slope[0]) return comp_excess[0];
-    if (slope >= comp_slope[slopes_used - 1]) return comp_excess[slopes_used - 1];
+    if (slopes_used == 1 || slope <= comp_slope[range][0]) return comp_excess[range][0];
+    if (slope >= comp_slope[range][slopes_used - 1]) return comp_excess[range][slopes_used - 1];
     j = 0;
-    while (slope > comp_slope[j + 1]) j++;
-    share = $ln(slope / comp_slope[j]) / $ln(comp_slope[j + 1] / comp_slope[j]);
-    return (1 - share) * comp_excess[j] + share * comp_excess[j + 1];
+    while (slope > comp_slope[range][j + 1]) j++;
+    share = $ln(slope / comp_slope[range][j]) / $ln(comp_slope[range][j + 1] / comp_slope[range][j]);
+    return (1 - share) * comp_excess[range][j] + share * comp_excess[range][j + 1];
   endfunction
 
   // Width equation: the ramp charge over the ramp current, then the fixed delays
@@ -130,8 +130,8 @@ module pulsegen #(
                                     input real v_start, input real v_stop);
     real cap, v_low, v_high, step, v, current, time_s;
     cap = ramp_cap(code_c);
-    v_low  = v_start + start_shift;
-    v_high = v_stop + trip_shift;
+    v_low  = v_start + start_charge / cap;
+    v_high = v_stop + trip_shift[range];
     step   = (v_high - v_low) / STEPS;
     time_s = 0;
     for (int n = 0; n < STEPS; n++) begin
@@ -148,8 +148,8 @@ module pulsegen #(
     real ramp_s, slope;
     ramp_s = ramp_time(range_of(bias), code_i, code_c, bias, v_start, v_stop);
     if (ramp_s < 0) return -1;
-    slope = ramp_current(v_stop + trip_shift, range_of(bias), code_i, bias) / ramp_cap(code_c);
-    return set_ramp + ramp_s + comp_delay(slope);
+    slope = ramp_current(v_stop + trip_shift[range_of(bias)], range_of(bias), code_i, bias) / ramp_cap(code_c);
+    return set_ramp + ramp_s + comp_delay(range_of(bias), slope);
   endfunction
 
   initial begin
