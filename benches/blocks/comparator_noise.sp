@@ -36,6 +36,8 @@ xload out vdd 0 gate_load
 .nodeset v(xcomp.x)=3.2 v(xcomp.y)=2.0 v(out)=0
 
 .control
+unset sqrnoise
+
 * The bias sits 1 mV below the upper trip point, where the gain is high but the
 * low state still solves. Its -3 dB bandwidth there is taken as the band top.
 set below_trip = 1m
