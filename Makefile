@@ -90,3 +90,15 @@ results:
 	  --config signoff/cdac.toml --values build/signoff/cdac/spec/values.csv
 	python3 scripts/run_cost.py build/signoff/pulsegen --page README.md \
 	  --note "Wall seconds of each bench run of configuration \`signoff/pulsegen.toml\` in $(RESULTS_RUN), one ngspice thread a run."
+
+.PHONY: model-records
+# model bench at each corner, then every current code of the three ranges from the model
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+model-records: all
+	rm -rf build/model_records
+	mkdir -p build/model_records
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/pulsegen.toml model --corner $$corner --out build/model_records/sim_$$corner || exit 1; \
+	done
+	python3 scripts/model_records.py --corners $(MODEL_CORNERS) --revision $$(git rev-parse --short HEAD) \
+	  --runs 'build/model_records/sim_{corner}/spec/model/{corner}'

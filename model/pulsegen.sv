@@ -32,6 +32,7 @@ module pulsegen #(
   real cap_zero;                           // cdac at code 0, F
   real cap_bit [8];                        // added by each cdac bit, F
   real start_charge;                       // charge the opening precharge switch puts on RAMP, C
+  real precharge_resistance;               // closed precharge switch, ohm
   real trip_shift [RANGES];                // upper trip point less VSTOP, V
   real comp_slope [RANGES][SLOPES];        // ramp slopes of the comparator table, V/s
   real comp_excess [RANGES][SLOPES];       // delay past the trip point, s
@@ -66,6 +67,7 @@ module pulsegen #(
         "cap_zero":     cap_zero = value;
         "cap_bit":      cap_bit[a] = value;
         "start_charge": start_charge = value;
+        "precharge_resistance": precharge_resistance = value;
         "trip_shift":   trip_shift[a] = value;
         "comp_slope":   begin comp_slope[a][b] = value; if (b + 1 > slopes_used) slopes_used = b + 1; end
         "comp_excess":  comp_excess[a][b] = value;
@@ -130,7 +132,8 @@ module pulsegen #(
                                     input real v_start, input real v_stop);
     real cap, v_low, v_high, step, v, current, time_s;
     cap = ramp_cap(code_c);
-    v_low  = v_start + start_charge / cap;
+    v_low  = v_start + ramp_current(v_start, range, code_i, bias) * precharge_resistance
+           + start_charge / cap;
     v_high = v_stop + trip_shift[range];
     step   = (v_high - v_low) / STEPS;
     time_s = 0;

@@ -75,7 +75,7 @@ def main():
     # block benches at this corner
     ngspice(run, "ramp_current.sp")
     grid, zero, bits = fit.read_currents(run)
-    cap_zero, cap_bits = fit.read_capacitances(ngspice(run, "cdac_bits.sp"))
+    cap_zero, cap_bits, r_precharge = fit.read_capacitances(ngspice(run, "cdac_bits.sp"))
     trip, comparator = fit.read_comparator(ngspice(run, "comparator.sp"))
     edges = fit.values(ngspice(run, "code_zero.sp"),
                        ["t_trig", "t_site_rise", "t_site_fall", "t_pre", "t_reset",
@@ -85,13 +85,14 @@ def main():
     def middle_127(level):
         return fit.current_at(level, grid, zero, bits, 1, 127)
 
-    fixed = fit.fit_code_zero(edges, middle_127, cap_zero)
+    fixed = fit.fit_code_zero(edges, middle_127, cap_zero, r_precharge)
     params = run / "params.txt"
     params.write_text(fit.params_text(
         grid, zero, bits, cap_zero, cap_bits, trip, comparator, fixed,
         f"Model parameters at {corner}, fitted by scripts/model_fit.py from the model bench"))
     say(f"fixed RAMP capacitance {fixed['cap_fixed'] * 1e15:.1f} fF, "
         f"start charge {fixed['start_charge'] * 1e15:.1f} fC, "
+        f"precharge switch {r_precharge:.1f} ohm, "
         f"middle trip shift {trip[1] * 1e3:.2f} mV")
 
     # model: trim code, width at the trim, INL over the middle range

@@ -64,8 +64,9 @@ def values(text, names):
 
 
 def read_capacitances(text):
-    """cdac capacitance at code 0, and each bit's added capacitance."""
-    zero = values(text, ["c_zero"])["c_zero"]
+    """cdac capacitance at code 0, each bit's added capacitance, precharge switch."""
+    found = values(text, ["c_zero", "r_precharge"])
+    zero = found["c_zero"]
     bits = {}
     for k, cap in re.findall(rf"^bit (\d) capacitance ({NUMBER})\s*$", text, re.M):
         bits[int(k)] = float(cap) - zero
@@ -73,7 +74,9 @@ def read_capacitances(text):
         raise FitError("cdac bench: not every bit has a capacitance")
     if zero <= 0 or any(c <= 0 for c in bits.values()):
         raise FitError("cdac bench: capacitance not positive")
-    return zero, [bits[k] for k in range(8)]
+    if found["r_precharge"] <= 0:
+        raise FitError("cdac bench: precharge resistance not positive")
+    return zero, [bits[k] for k in range(8)], found["r_precharge"]
 
 
 def read_comparator(text, first_slopes=(1e6, 1e4, 1e2)):
@@ -126,7 +129,7 @@ def inverse_current_integral(low, high, current, steps=400):
     return total
 
 
-def fit_code_zero(edges, current, cap_zero, low=1.0, high=1.5, vstart=0.8):
+def fit_code_zero(edges, current, cap_zero, r_precharge=0.0, low=1.0, high=1.5, vstart=0.8):
     """Fixed RAMP capacitance, charge put on RAMP at the start, delays: code 0 transient."""
     span = edges["t_ramp_high"] - edges["t_ramp_low"]
     if span <= 0:
@@ -147,7 +150,8 @@ def fit_code_zero(edges, current, cap_zero, low=1.0, high=1.5, vstart=0.8):
     start = 0.5 * (bottom + top)
     return {
         "cap_fixed": cap_total - cap_zero,
-        "start_charge": (start - vstart) * cap_total,
+        "start_charge": (start - vstart - current(vstart) * r_precharge) * cap_total,
+        "precharge_resistance": r_precharge,
         "set_site": edges["t_site_rise"] - edges["t_trig"],
         "set_ramp": edges["t_pre"] - edges["t_trig"],
         "reset_site": edges["t_site_fall"] - edges["t_reset"],
@@ -173,6 +177,7 @@ def params_text(grid, zero, bits, cap_zero, cap_bits, trip, comparator, fixed, t
     for k, cap in enumerate(cap_bits):
         lines.append(f"cap_bit {k} 0 0 {cap:.9e}")
     lines.append(f"start_charge 0 0 0 {fixed['start_charge']:.9e}")
+    lines.append(f"precharge_resistance 0 0 0 {fixed['precharge_resistance']:.9e}")
     for index in range(3):
         lines.append(f"trip_shift {index} 0 0 {trip[index]:.9e}")
         for j, (slope, excess) in enumerate(comparator[index]):

@@ -11,6 +11,7 @@ module model_sweep_tb;
   logic [3:0] site;
   logic       pulse_lv;
   real        rise_time;
+  real        fall_time;
   string      mode;
   int         first, last, fixed_code;
 
@@ -39,9 +40,11 @@ module model_sweep_tb;
       end
       #100 trig = 1'b1;
       @(posedge site[3]) rise_time = $realtime;
-      #20 trig = 1'b0;
-      @(negedge site[3]);
-      $display("width %0d %0d %.9e", idac, cdac, ($realtime - rise_time) * 1e-9);
+      fork
+        #20 trig = 1'b0;
+        @(negedge site[3]) fall_time = $realtime;
+      join
+      $display("width %0d %0d %.9e", idac, cdac, (fall_time - rise_time) * 1e-9);
     end
     $display("sweep done");
     $finish;

@@ -55,6 +55,11 @@ def test_code_zero_gives_capacitance_charge_and_delays():
     fixed = fit.fit_code_zero(edges, lambda level: current, cap_zero=0.475e-12)
     assert fixed["cap_fixed"] == pytest.approx(0.175e-12, rel=1e-3)
     assert fixed["start_charge"] == pytest.approx((start - 0.8) * cap_total, rel=1e-3)
+    resistive = fit.fit_code_zero(edges, lambda level: current, cap_zero=0.475e-12,
+                                  r_precharge=1000)
+    assert resistive["start_charge"] == pytest.approx(
+        (start - 0.8 - current * 1000) * cap_total, rel=1e-3)
+    assert resistive["precharge_resistance"] == 1000
     assert fixed["set_site"] == pytest.approx(1.07e-9, rel=1e-6)
     assert fixed["set_ramp"] == pytest.approx(1.0e-9, rel=1e-6)
     assert fixed["reset_site"] == pytest.approx(0.73e-9, rel=1e-6)
@@ -99,10 +104,11 @@ def test_comparator_log_missing_a_delay_fails():
 
 
 def test_capacitances_are_each_bit_less_code_zero():
-    text = "c_zero = 4.75e-13\n" + "".join(
+    text = "c_zero = 4.75e-13\nr_precharge = 95.0\n" + "".join(
         f"bit {k} capacitance {4.75e-13 + 62.5e-15 * 2 ** k:.6e}\n" for k in range(8))
-    zero, bits = fit.read_capacitances(text)
+    zero, bits, resistance = fit.read_capacitances(text)
     assert zero == pytest.approx(4.75e-13)
+    assert resistance == pytest.approx(95.0)
     assert bits[7] == pytest.approx(8e-12, rel=1e-5)
     with pytest.raises(fit.FitError):
         fit.read_capacitances(text.replace("bit 3", "bat 3"))
@@ -153,7 +159,8 @@ def test_parameter_file_round_trip(tmp_path):
     grid = write_tables(tmp_path)
     grid, zero, bits = fit.read_currents(tmp_path)
     trip, table = fit.read_comparator(COMPARATOR_LOG)
-    fixed = {"cap_fixed": 1.8e-13, "start_charge": -5e-14, "set_site": 1e-9,
+    fixed = {"cap_fixed": 1.8e-13, "start_charge": -5e-14, "precharge_resistance": 95.0,
+             "set_site": 1e-9,
              "set_ramp": 0.5e-9, "reset_site": 0.7e-9, "set_lv": 1.2e-9, "reset_lv": 0.85e-9}
     text = fit.params_text(grid, zero, bits, 4.75e-13, [62.5e-15 * 2 ** k for k in range(8)],
                            trip, table, fixed, "test")

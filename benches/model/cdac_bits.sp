@@ -55,5 +55,12 @@ while k < 8
   destroy all
   let k = k + 1
 end
+
+* precharge switch resistance, RAMP 0.1 V above VSTART with the switch closed
+alter vpre dc = $&vdd_level
+alter vramp dc = 0.9
+op
+let r_precharge = 0.1 / abs(i(vramp))
+print r_precharge
 .endc
 .end
