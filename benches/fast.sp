@@ -18,6 +18,7 @@ set cap = $&cap
 tran 0.01n 40n 0 $cap
 let steps = length(time)
 echo "fast pulse in $&steps steps"
+wrdata fast_site.txt v(trig) v(xdut.ramp) v(site3)
 set vsupply = $&vsupply
 let v10 = 0.1 * $vsupply
 let v90 = 0.9 * $vsupply

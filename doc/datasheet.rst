@@ -44,6 +44,21 @@ SITE0 to SITE3  output     VDD           Pulse to the device sites, unselected a
 PULSE_LV        output     VDDL logic    Copy of the pulse for the trim logic
 ==============  =========  ============  =============================================
 
+Operating conditions
+--------------------
+
+=====================  ======================  =========================================
+Condition              Value                   Note
+=====================  ======================  =========================================
+VDD                    3.0 to 3.6 V            sg13_hv devices
+VDDL                   1.08 to 1.32 V          Code inputs, PULSE_LV and the trim logic
+Temperature            0 to 70 C
+IBIAS                  10 uA, 100 nA or 1 nA   Sunk by the bench, one value a range
+VSTART                 0.8 V, at most 5 ohm    Sinks 127 x IBIAS at all times
+VSTOP                  1.8 V, at most 100 ohm  Gate load only, with its own bypass
+Site load              1 pF each               Bench models of the devices
+=====================  ======================  =========================================
+
 Operation
 ---------
 
@@ -80,6 +95,23 @@ You must observe these conditions:
   (0.6 % of the width at 5 ohm). The benches use 2 ohm with a 1 nF bypass.
 * Drive VSTOP from at most 100 ohm with its own bypass.
 
+The timing that you must allow for is summarised below. Each figure is from
+the schematic blocks with the extracted capacitor DAC, at the corner and
+revision named in the list above or in the README's results table.
+
+==================================  ==========================================
+Parameter                           Value
+==================================  ==========================================
+Trigger period                      at least the width plus 100 ns
+Re-arm after the end of a pulse     about 35 ns (tt)
+TRIG to SITE rising                 1.07 ns (model bench, tt)
+Code-to-trigger settling, middle    2.6 us to 0.1 % (tt)
+Code-to-trigger settling, slow      allow 1 ms (not measured since VOFF's change)
+Start-up of RAMP current, fast      2.3 us to 1 %, worst corner
+Start-up of RAMP current, middle    33 us to 1 %, worst corner
+Start-up of RAMP current, slow      2.2 ms to 1 %, worst corner
+==================================  ==========================================
+
 Trim
 ----
 
@@ -91,6 +123,128 @@ the neighbour when the predicted width is within a quarter of the fitted step
 (a) of 1 us, because with the DNL within 0.5 LSB no step is shorter than half of
 a. The trimmed
 codes of the last sign-off run are given in the README with that run.
+
+On silicon the trim search logic (``rtl/trim_search.sv``, 1.2 V standard
+cells) finds the code from PULSE_LV. You set the middle range and current
+code 127, run TRIG at a fixed period, and assert ``start`` for one clock. The
+logic then sets the capacitor code bit by bit from the MSB, one trigger period
+a bit, and asserts ``done`` after eight decisions. Each decision uses a pulse
+that started after the code changed, so a search takes at most two trigger
+periods a bit. The code changes only between pulses.
+
+=========  =========  ====================================================
+Port       Direction  Function
+=========  =========  ====================================================
+clk        input      200 MHz
+rst_n      input      Asynchronous reset, active low
+start      input      Starts a search, sampled on the rising clock edge
+pulse      input      PULSE_LV, asynchronous
+cdac[7:0]  output     Capacitor code, to CDAC[7:0]
+busy       output     High while a search runs
+done       output     High after a search until the next start
+=========  =========  ====================================================
+
+PULSE_LV is synchronised in two flip-flops on each clock edge, and the pulse is
+counted on both edges, in steps of 2.5 ns. A trial bit is kept when the count
+is at most 400 half periods (1 us). A step of 2.5 ns is a quarter of a
+capacitor code at 1 us, so the search lands within one code of the best even
+when the trigger is locked to the clock. ls_down keeps the rising and falling
+delays of PULSE_LV within 0.5 ns of each other for the same reason. A pulse
+longer than 20 us saturates the counts, and the bit is dropped.
+
+Width jitter
+------------
+
+The jitter below is an estimate from ngspice ``.noise`` runs of the comparator
+and the current DAC, because ngspice has no periodic noise analysis and its
+devices are silent in transient. It is the schematic view at tt, 3.3 V and
+27 C (``benches/blocks/comparator_noise.sp``, ``benches/blocks/idac_noise.sp``
+and ``scripts/jitter_estimate.py``, revision 1b41263).
+
+The comparator's input-referred noise is taken 1 mV below its upper trip point
+and integrated from 1 Hz to its own -3 dB bandwidth (46 to 78 MHz). The
+current DAC's output noise, with RAMP at 1.3 V, is integrated on RAMP over the
+ramp time T with the window T sinc(pi f T), from 1 Hz. The figures are
+therefore the rms spread of the width over about one second of pulses. The
+slope is the current at 1.8 V over 12.4 pF.
+
+======  ====  =======  ==========  ==========  ==========  =================
+Range   Code  Width    Slope       Comparator  Ramp        Jitter, rms
+======  ====  =======  ==========  ==========  ==========  =================
+Fast    127   9.91 ns  102 mV/ns   65 uV       127 uV      1.4 ps (141 ppm)
+Fast    1     1.26 us  0.81 V/us   65 uV       134 uV      185 ps (147 ppm)
+Middle  127   0.99 us  1.03 V/us   73 uV       459 uV      454 ps (458 ppm)
+Middle  1     126 us   8.1 mV/us   73 uV       296 uV      37.8 ns (301 ppm)
+Slow    127   98 us    10.4 mV/us  73 uV       540 uV      52.6 ns (537 ppm)
+Slow    1     12.5 ms  81 uV/us    73 uV       267 uV      3.4 us (273 ppm)
+======  ====  =======  ==========  ==========  ==========  =================
+
+Most of the jitter comes from the current DAC. The reference unit's noise is
+copied by every conducting unit, and the gate line filters it slowly (about
+30 kHz in the middle range and 400 Hz in the slow range). The noise of your
+IBIAS source takes the same path and adds to these figures. Not included are
+the noise on VSTART and VSTOP, the kT/C of the precharge switch (about 18 uV)
+and the delays of the latch and driver. The comparator band is taken at 1 mV
+from the trip point; it widens further from it, so the comparator term can be
+up to about twice as large, which matters only in the fast range.
+
+Model
+-----
+
+``model/pulsegen.sv`` is a real-number SystemVerilog model of the generator
+with the ports of the circuit (VDD, VDDL, IBIAS, VSTART and VSTOP as reals).
+For each rising edge of TRIG it raises the selected site after the TRIG-to-site
+delay and ends the pulse after
+
+.. math::
+
+   t_{end} = t_{pre} + \int_{V_0}^{V_{STOP} + \Delta V_{trip}}
+             \frac{C_{ramp} \, dV}{I_{ramp}(V)} + t_{comp}(S) + t_{off}
+
+with these parameters, fitted at each corner by the model bench:
+
+==================  ==========================================================  ======================================
+Parameter           Meaning                                                     Block bench
+==================  ==========================================================  ======================================
+I_ramp(V)           Current of each bit into RAMP and the code 0 current, for   ``ramp_current.sp``, RAMP held at 0.7
+                    RAMP from 0.7 to 2.1 V, each range                          to 2.1 V, comparator and cdac on it
+C_ramp              cdac at code 0 plus each bit's capacitance                  ``cdac_bits.sp``, extracted cdac
+C_fixed             RAMP capacitance outside the cdac                           ``code_zero.sp``, ramp slope at code 0
+V_0                 VSTART, plus the drop of the ramp current on the closed     ``cdac_bits.sp`` and ``code_zero.sp``
+                    precharge switch, plus the charge that the opening switch
+                    puts on RAMP, over C_ramp
+Delta V_trip        Upper trip point less VSTOP, each range                     ``comparator.sp``, slow triangle
+t_comp(S)           Comparator delay past the trip point at ramp slope S,       ``comparator.sp``, ramps at 1, 10 and
+                    three slopes a range, linear in log S                       100 times the range's lowest slope
+t_pre, t_off        TRIG to precharge open, comparator output to site falling,  ``code_zero.sp``
+                    and the same for PULSE_LV
+==================  ==========================================================  ======================================
+
+The benches are in ``benches/model``. The model bench (``scripts/model_bench.py``,
+bench ``model`` of the sign-off configuration) runs them at its corner, fits
+the parameters, runs the model in Icarus to find its own trimmed capacitor code
+and the INL, and then runs the whole transistor circuit once at middle code 127
+at that capacitor code. In the run of revision 10fb27b (``make model-records``)
+it gave:
+
+=======  ==========  ===========  =================  =========  ==========
+Corner   Model code  Model width  Transistor width   Agreement  INL
+=======  ==========  ===========  =================  =========  ==========
+tt       189         0.99975 us   0.99618 us         0.36 %     0.138 LSB
+ss_hot   171         0.99747 us   0.99419 us         0.33 %     0.147 LSB
+ss_cold  172         0.99882 us   0.99572 us         0.31 %     0.142 LSB
+ff_cold  211         0.99862 us   0.99803 us         0.06 %     0.127 LSB
+=======  ==========  ===========  =================  =========  ==========
+
+The transistor widths come from the schematic blocks with the extracted cdac.
+The model codes equal the trim bench's codes within one (README). In the fast
+range the model reads about 3 % long at code 127 (10.58 ns against 10.30 ns at
+tt, fast bench). Its cause was not found. One difference is that the
+comparator's block bench drives its input from 50 ohm, while in the circuit the
+12 pF ramp drives it. The records of every current code in
+the three ranges at every corner, from the model, are in ``doc/model_records.rst``,
+written by ``make model-records`` together with the fitted parameter files in
+``model/params``.
 
 Changes from the published design
 ---------------------------------

@@ -76,7 +76,7 @@ def table(records, revision):
     ]
     header = ("Corner", "Range", "Code 127", "Code 1", "Error 16-127", "Error 1-127",
               "Code 1 / 127", "INL", "Limit")
-    widths = (9, 7, 12, 12, 20, 20, 12, 9, 40)
+    widths = (14, 7, 12, 12, 20, 20, 12, 9, 40)
     rule = "  ".join("=" * w for w in widths)
     lines += [rule, "  ".join(h.ljust(w) for h, w in zip(header, widths)).rstrip(), rule]
     for corner, (code, rows) in records.items():
