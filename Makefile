@@ -102,3 +102,10 @@ model-records: all
 	done
 	python3 scripts/model_records.py --corners $(MODEL_CORNERS) --revision $$(git rev-parse --short HEAD) \
 	  --runs 'build/model_records/sim_{corner}/spec/model/{corner}'
+
+.PHONY: plots
+# datasheet curves from the last signoff run of the generator and the model records
+PLOT_LABEL ?= signoff run of $(shell git rev-parse --short HEAD)
+plots:
+	python3 scripts/plot_results.py --runs build/signoff/pulsegen/spec \
+	  --model build/model_records --label '$(PLOT_LABEL)'

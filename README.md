@@ -127,6 +127,17 @@ project uses but does not contain. Only a
 `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`.
 
+Build everything and sign off the generator, the two commands that CI runs for
+each configuration:
+
+    make
+    signoff run signoff/pulsegen.toml
+
+The second takes about 12 minutes on 8 cores. It also runs the model bench at
+every corner, the trim search's testbench and reset test in Icarus, and the
+OpenROAD flow of the trim search, which needs the flow under `$FLOW_HOME`
+(`/opt/orfs/flow` by default), Icarus Verilog, Yosys and OpenROAD.
+
 Run the whole generator at typical, printing its figures and plotting one pulse
 into `doc/main_pulse.png`:
 
@@ -152,6 +163,17 @@ whole-circuit bench at typical with its cap as set and halved:
 
     make step-check
 
+Fit the model at every corner and run every current code of the three ranges
+on it, writing `doc/model_records.rst` and the parameter files in
+`model/params` that the trim search's testbench uses:
+
+    make model-records
+
+Plot the datasheet's curves from the last `signoff run` of the generator and
+the model records:
+
+    make plots
+
 Write the results table of this page from the last `signoff run` of both
 configurations:
 
@@ -172,6 +194,11 @@ from source, runs `signoff run` on every configuration in `signoff/`, prints
 | layout/ | Magic script that draws the capacitor DAC |
 | benches/ | Decks of the specification rows, bench models of the site devices, the crossing configuration |
 | benches/blocks/ | Block testbenches used while sizing, run by hand and by `make crossings` |
-| scripts/ | Pulse measurement of the main bench and its plot, the crossing runs and their table, the layout rule measurements, the layout picture, the results table and the cost table |
+| benches/model/ | Block and whole-circuit decks of the model bench |
+| model/ | Real-number model of the generator and its fitted parameters at each corner |
+| rtl/ | Trim search logic |
+| tb/ | Testbench and reset test of the trim search, width sweep of the model |
+| flow/ | OpenROAD flow script, configuration and constraints of the trim search |
+| scripts/ | Pulse measurement of the main bench and its plot, the model bench and its fit, the model records, the jitter estimate, the crossing runs and their table, the layout rule measurements, the layout picture, the datasheet plots, the results table and the cost table |
 | signoff/ | Sign-off configuration, locked limits and the list of open items |
 | tests/ | Tests of the measurements, test cases and planted faults |
