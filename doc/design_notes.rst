@@ -542,3 +542,29 @@ Well diode of the current DAC unit
    is 1.4 % of a 1 nA unit, but the reference unit has the same well on the
    same X voltage, so the output units lose what their sources gain and the
    error cancels to first order.
+
+Model
+-----
+
+Ramp start at code 0
+   The first fit took the ramp start as a fixed shift of the start level, and
+   at capacitor code 0 it came out at -82 mV. The RAMP waveform of the code 0
+   run shows why: RAMP drops from 0.801 to 0.714 V while PRE falls, which is the
+   channel charge of the opening precharge switch on about 0.65 pF. A fixed
+   shift would have moved the middle-range width at code 189 by 8 %, so the
+   model now carries the charge (-54 fC at tt) and divides it by the ramp
+   capacitance, which gives -4.3 mV at the trimmed code.
+
+Precharge switch drop in the fast range
+   With the charge alone, the model's fast-range code 127 was 11.3 ns against
+   10.3 ns from the fast bench at tt. Between pulses the ramp current flows to
+   VSTART through the closed precharge switch, and 1.27 mA on its 58 ohm lifts
+   RAMP by 74 mV, 7 % of the swing. The model bench now measures the switch in
+   ``cdac_bits.sp`` and starts the ramp from VSTART plus that drop, which gave
+   10.58 ns. The 3 % that remains in the fast range was not traced.
+
+Width sweep of the model
+   The model's width sweep stopped at fast-range code 68 without its last
+   line. The testbench waited 20 ns with TRIG high before waiting for the end
+   of the pulse, and pulses shorter than that ended unseen. It now waits for
+   both at once.
