@@ -213,20 +213,42 @@ module trim_search_tb;
     return plant.width(IDAC, code[7:0], IBIAS, VSTART, VSTOP);
   endfunction
 
-  // Move cap_fixed until one code has the wanted width
-  task automatic place(input int code, input real offset_ns);
-    real goal, now_width, slope;
-    goal = GOAL + offset_ns * 1e-9;
+  // Move one capacitance until a code has the wanted width
+  real loaded_bits [8];
+
+  function automatic void set_knob(input bit bits, input real value);
+    if (bits)
+      for (int k = 0; k < 8; k++) plant.cap_bit[k] = loaded_bits[k] * value;
+    else
+      plant.cap_fixed = value;
+  endfunction
+
+  function automatic bit adjust(input int code, input real goal, input bit bits, input real start);
+    real value, now_width, slope, nudge;
+    value = start;
+    nudge = bits ? 1e-4 : 1e-14;
+    set_knob(bits, value);
     now_width = width_of(code);
-    for (int i = 0; i < 8 && magnitude(now_width - goal) > 1e-13; i++) begin
-      plant.cap_fixed = plant.cap_fixed + 1e-14;
-      slope = (width_of(code) - now_width) / 1e-14;
-      plant.cap_fixed = plant.cap_fixed - 1e-14 + (goal - now_width) / slope;
+    for (int i = 0; i < 8 && value >= 0 && magnitude(now_width - goal) > 1e-13; i++) begin
+      set_knob(bits, value + nudge);
+      slope = (width_of(code) - now_width) / nudge;
+      value += (goal - now_width) / slope;
+      set_knob(bits, value);
       now_width = width_of(code);
     end
-    if (plant.cap_fixed < 0)
-      $fatal(1, "trim_search_tb: %0s needs a negative cap_fixed", case_name);
-    if (magnitude(width_of(code) - goal) > 1e-12)
+    return value >= 0 && magnitude(now_width - goal) <= 1e-12;
+  endfunction
+
+  // Place the code with cap_fixed, or where that would go negative, with a common bit scale
+  task automatic place(input int code, input real offset_ns);
+    real goal;
+    real loaded_fixed;
+    goal = GOAL + offset_ns * 1e-9;
+    for (int k = 0; k < 8; k++) loaded_bits[k] = plant.cap_bit[k];
+    loaded_fixed = plant.cap_fixed;
+    if (adjust(code, goal, 1'b0, loaded_fixed)) return;
+    plant.cap_fixed = loaded_fixed;
+    if (!adjust(code, goal, 1'b1, 1.0))
       $fatal(1, "trim_search_tb: %0s cannot place code %0d", case_name, code);
   endtask
 
@@ -365,7 +387,7 @@ module trim_search_tb;
     run_case("spread4_locked",                   0,    2500.0,  0.6,  0,  0.005,  4,  1.0,   -1,  0.0, 1200.0, 0);
 
     // Put the best code at the ends of the search and at the top bit
-    run_case("top_short",                        0,    OFFSET,  0.35, 0,  0.0,    0,  0.7,   -1,  0.0,  400.0, 0);
+    run_case("top_short",                        0,    OFFSET,  0.35, 0,  0.0,    0,  1.0,  255, -30.0, 400.0, 0);
     run_case("msb_127",                          0,    LOCKED,  2.9,  0,  0.0,    0,  1.0,  127, -0.5,  400.0, 0);
     run_case("msb_128",                          0,    LOCKED,  0.37, 1,  0.0,    0,  1.0,  128,  0.5,  400.0, 0);
     run_case("msb_128_spread",                   0,    LOCKED,  0.8,  0,  0.01,  11,  1.0,  128,  0.3,  400.0, 0);
@@ -377,7 +399,7 @@ module trim_search_tb;
     run_case("start_at_trigger",                 0,    LOCKED,  4.0,  0,  0.0,    0,  1.0,  100,  0.0,    0.5, 1);
 
     // Repeat that from a long pulse. This needs the high code that top_255 leaves behind.
-    run_case("top_255",                          0,    LOCKED,  1.3,  0,  0.0,    0,  0.75, 255, -1.0,  400.0, 0);
+    run_case("top_255",                          0,    LOCKED,  1.3,  0,  0.0,    0,  1.0,  255, -1.0,  400.0, 0);
     run_case("start_at_trigger_long",            0,    LOCKED,  4.0,  0,  0.0,    0,  1.0,  160,  0.0,    0.5, 0);
 
     // Print the figures
