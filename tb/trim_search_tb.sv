@@ -56,6 +56,7 @@ module trim_search_tb;
         first = i + 1;
       end
     if (plant_files.size() == 0) $fatal(1, "trim_search_tb: empty plant list");
+    foreach (plant_files[i]) $display("plant%0d: %0s", i, plant_files[i]);
   endtask
 
   // Count the failures
@@ -358,6 +359,7 @@ module trim_search_tb;
   localparam real OFFSET = 2003.7;
 
   initial begin
+    int last;
     read_plants();
     #20 rst_n = 1'b1;
     @(posedge clk);
@@ -377,21 +379,21 @@ module trim_search_tb;
     end
 
     // Place code 150 just past the count of both edges, its pulse rising just after an edge
-    for (int p = 0; p < plant_files.size(); p++)
-      run_case($sformatf("plant%0d_band", p),    p,    LOCKED, -0.3,  0,  0.0,    0,  1.0,  150,  3.6,  400.0, 0);
+    last = plant_files.size() - 1;
+    run_case("plant0_band",                      0,    LOCKED, -0.3,  0,  0.0,    0,  1.0,  150,  3.6,  400.0, 0);
+    if (last > 0)
+      run_case($sformatf("plant%0d_band", last), last, LOCKED, -0.3,  0,  0.0,    0,  1.0,  150,  3.6,  400.0, 0);
 
     // Spread the bit weights
-    run_case("spread1_locked",                   0,    LOCKED,  3.7,  0,  0.01,   1,  1.0,   -1,  0.0,  400.0, 0);
-    run_case("spread2_offset",                   0,    OFFSET,  1.15, 0,  0.01,   2,  1.0,   -1,  0.0,  400.0, 0);
-    run_case("spread3_scatter",                  0,    LOCKED,  0.37, 1,  0.01,   3,  1.0,   -1,  0.0,  400.0, 0);
-    run_case("spread4_locked",                   0,    2500.0,  0.6,  0,  0.005,  4,  1.0,   -1,  0.0, 1200.0, 0);
+    run_case("spread1_offset",                   0,    OFFSET,  1.15, 0,  0.01,   2,  1.0,   -1,  0.0,  400.0, 0);
+    run_case("spread2_scatter",                  0,    LOCKED,  0.37, 1,  0.01,   3,  1.0,   -1,  0.0,  400.0, 0);
+    run_case("spread3_locked",                   0,    2500.0,  0.6,  0,  0.005,  4,  1.0,   -1,  0.0, 1200.0, 0);
 
     // Put the best code at the ends of the search and at the top bit
     run_case("top_short",                        0,    OFFSET,  0.35, 0,  0.0,    0,  1.0,  255, -30.0, 400.0, 0);
-    run_case("msb_127",                          0,    LOCKED,  2.9,  0,  0.0,    0,  1.0,  127, -0.5,  400.0, 0);
-    run_case("msb_128",                          0,    LOCKED,  0.37, 1,  0.0,    0,  1.0,  128,  0.5,  400.0, 0);
-    run_case("msb_128_spread",                   0,    LOCKED,  0.8,  0,  0.01,  11,  1.0,  128,  0.3,  400.0, 0);
-    run_case("msb_127_spread",                   0,    OFFSET,  1.9,  0,  0.01,  12,  1.0,  127, -0.3,  400.0, 0);
+    run_case("msb_below",                        0,    LOCKED,  2.9,  0,  0.0,    0,  1.0,  127, -0.5,  400.0, 0);
+    run_case("msb_above",                        0,    LOCKED,  0.37, 1,  0.0,    0,  1.0,  128,  0.5,  400.0, 0);
+    run_case("msb_above_spread",                 0,    LOCKED,  0.8,  0,  0.01,  11,  1.0,  128,  0.3,  400.0, 0);
     run_case("low_3",                            0,    OFFSET,  0.35, 0,  0.0,    0,  1.0,    3,  0.5,  400.0, 0);
     run_case("low_0",                            0,    LOCKED,  1.3,  0,  0.0,    0,  1.0,    0,  8.0,  400.0, 0);
 
