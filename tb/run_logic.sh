@@ -2,7 +2,7 @@
 # Trim search testbench run
 set -euo pipefail
 
-# Plant files, one search case set each; files given as arguments replace them
+# Choose the plant files, which arguments can replace
 plants=(model/params/tt.txt model/params/ss_hot.txt model/params/ss_cold.txt model/params/ff_cold.txt)
 if [ $# -gt 0 ]; then plants=("$@"); fi
 
