@@ -90,6 +90,6 @@ times > times.txt
 cpu=$(awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, t, /[ms]/); total += t[1] * 60 + t[2] } print total }' times.txt)
 echo "flow: $SECONDS s wall, $cpu s CPU"
 
-printf 'flow.route_violations = %d\n' "$violations"
-printf 'flow.setup_slack_ns = %.4f\n' "$setup"
-printf 'flow.hold_slack_ns = %.4f\n' "$hold"
+printf 'route_violations = %d\n' "$violations"
+printf 'setup_slack_ns = %.4f\n' "$setup"
+printf 'hold_slack_ns = %.4f\n' "$hold"

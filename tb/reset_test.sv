@@ -185,7 +185,7 @@ module reset_test;
     watch = 1'b0;
     $display("%0d checks of 10 output bits", checks);
     if (checks == 0) $fatal(1, "no output was checked");
-    $display("reset.unknown_outputs = %0d", unknown_bits);
+    $display("unknown_outputs = %0d", unknown_bits);
     $finish(0);
   end
 

@@ -35,7 +35,7 @@ if [ "$status" -ne 0 ]; then
 fi
 
 # Check that both figures were printed
-for figure in logic.failures logic.code_error; do
+for figure in failures code_error; do
   if ! grep -Eq "^$figure = [0-9]+$" "$log"; then
     echo "run_logic: no $figure line in $log"
     exit 1

@@ -23,4 +23,4 @@ iverilog -g2012 -o "$work/reset_test.vvp" tb/reset_test.sv "$rtl" || fail "compi
 echo "reset: running"
 vvp -n "$work/reset_test.vvp" | tee "$work/reset_test.log" || fail "simulation failed"
 last=$(tail -n 1 "$work/reset_test.log")
-[[ $last =~ ^reset\.unknown_outputs\ =\ [0-9]+$ ]] || fail "the simulation did not finish its count"
+[[ $last =~ ^unknown_outputs\ =\ [0-9]+$ ]] || fail "the simulation did not finish its count"

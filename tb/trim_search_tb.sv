@@ -407,8 +407,8 @@ module trim_search_tb;
     // Print the figures
     if (misses == "") misses = " none";
     $display("cases: %0d, misses:%0s", cases, misses);
-    $display("logic.failures = %0d", failures);
-    $display("logic.code_error = %0d", worst_error);
+    $display("failures = %0d", failures);
+    $display("code_error = %0d", worst_error);
     $finish;
   end
 
