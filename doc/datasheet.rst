@@ -121,8 +121,9 @@ width rises with the capacitor code, only the neighbour on the side of 1 us
 can be closer, so measure that one and keep the closer of the two. You can skip
 the neighbour when the predicted width is within a quarter of the fitted step
 (a) of 1 us, because with the DNL within 0.5 LSB no step is shorter than half of
-a. The trimmed
-codes of the last sign-off run are given in the README with that run.
+a. In the CI run of revision f7925ad the trim bench chose capacitor code 190
+at tt, 172 at ss_hot, 173 at ss_cold and 211 at ff_cold (schematic blocks,
+extracted cdac), and 187 to 195 over the 20 mismatch samples at tt.
 
 On silicon the trim search logic (``rtl/trim_search.sv``, 1.2 V standard
 cells) finds the code from PULSE_LV. You set the middle range and current
@@ -237,7 +238,7 @@ ff_cold  211         0.99862 us   0.99803 us         0.06 %     0.127 LSB
 =======  ==========  ===========  =================  =========  ==========
 
 The transistor widths come from the schematic blocks with the extracted cdac.
-The model codes equal the trim bench's codes within one (README). In the fast
+The model's codes lie within one of the trim bench's codes (Trim). In the fast
 range the model reads about 3 % long at code 127 (10.58 ns against 10.30 ns at
 tt, fast bench). Its cause was not found. One difference is that the
 comparator's block bench drives its input from 50 ohm, while in the circuit the
@@ -293,6 +294,40 @@ wire loads and the capacitor DAC extracted from its layout. The DNL, the
 area and the layout rule figures come from the extracted or drawn capacitor
 DAC alone. The block figures at the crossing corners are in the record of the
 crossing runs, which is written by ``make crossings``.
+
+The curves below come from the CI run of revision f7925ad (``.ci/run`` on a
+clean clone, schematic blocks with the extracted cdac) and from the model
+records of revision 10fb27b, and are drawn by ``make plots``
+(``scripts/plot_results.py``). The width against the current code follows
+127 / code in all three ranges. The transistor points of the slow range are at
+70 C, where its row is set, and the model line is at 27 C.
+
+.. image:: width_vs_code.png
+
+After the trim, the middle range stays within -0.8 and +0.1 % of the nominal
+width from code 16 to 127 at every corner, both on transistors and in the
+model.
+
+.. image:: trim_error.png
+
+The fast range's code 127 pulse at the farthest site, into 1 pF at tt, is
+shown below with RAMP. Between pulses RAMP sits 74 mV above VSTART, which is
+the ramp current's drop on the closed precharge switch.
+
+.. image:: fast_pulse.png
+
+The drawn capacitor DAC (``make layout_picture``):
+
+.. image:: cdac_layout.png
+
+In the same CI run the trim search logic passed its testbench with no failed
+check in 26 cases and landed on the best code in each (code error 0), with
+triggers locked to the clock, offset from it and scattered. Its reset test saw
+no unknown output. Through the stock OpenROAD flow it was routed with no
+violation, 430 cells in 6,771 um2 at 40 % utilisation, with a worst setup
+slack of 0.339 ns (slow corner) and a worst hold slack of 0.117 ns (fast
+corner) at 200 MHz with a 5 % derate. The worst setup path is the half-cycle
+path into the falling-edge counter.
 
 The step of every whole-circuit simulation is capped and set by gear
 integration of order 2 with a tight truncation-error tolerance (design notes,

@@ -78,12 +78,25 @@ def status(row, value):
     return word + (" (stretch)" if row.get("stretch") else "")
 
 
-def view(config, netlist):
+# figures that come from no transistor netlist, or not from it alone
+FIGURE_VIEWS = {
+    "model.agreement_pct": "model against schematic, extracted {drawn}",
+    "model.inl_lsb": "model",
+    "logic.": "RTL in Icarus, model as plant",
+    "reset.": "RTL in Icarus",
+    "flow.": "routed gates, OpenROAD",
+}
+
+
+def view(config, netlist, figure=""):
+    drawn = [cell["name"] for cell in config["cell"] if cell.get("layout")]
+    for prefix, text in FIGURE_VIEWS.items():
+        if figure.startswith(prefix):
+            return text.format(drawn=", ".join(drawn))
     if netlist == "layout":
         return "extracted layout"
     if netlist == "schematic":
         return "schematic"
-    drawn = [cell["name"] for cell in config["cell"] if cell.get("layout")]
     return "schematic" + (f", extracted {', '.join(drawn)}" if drawn else "")
 
 
@@ -109,7 +122,7 @@ def table(config, values, pending):
         verdict = status(row, value)
         if row["name"] in pending:
             verdict += f", open: {pending[row['name']]}"
-        lines.append(f"| {label} | {value:.4g} | {where} | {typical_text} | {len(found)} | {view(config, netlist)} "
+        lines.append(f"| {label} | {value:.4g} | {where} | {typical_text} | {len(found)} | {view(config, netlist, row.get('figure', ''))} "
                      f"| {limit_text(row)} | {verdict} |")
     return lines
 

@@ -21,10 +21,12 @@ def run_times(folder):
             continue
         for run in sorted(os.listdir(bench_folder)):
             run_folder = os.path.join(bench_folder, run)
-            command = os.path.join(run_folder, "run.log.cmd")
-            log = os.path.join(run_folder, "run.log")
+            # a deck leaves run.log, a command bench command.log
+            name = "run.log" if os.path.exists(os.path.join(run_folder, "run.log.cmd")) else "command.log"
+            command = os.path.join(run_folder, name + ".cmd")
+            log = os.path.join(run_folder, name)
             if not os.path.isfile(command) or not os.path.isfile(log):
-                raise ValueError(f"{run_folder}: run.log or run.log.cmd missing")
+                raise ValueError(f"{run_folder}: run.log or command.log, or its .cmd, missing")
             seconds = os.path.getmtime(log) - os.path.getmtime(command)
             if seconds < 0:
                 raise ValueError(f"{run_folder}: the log is older than its command")

@@ -82,3 +82,13 @@ def test_corner_of_run_names():
     assert results_table.corner_of("tt sample 17") == "tt"
     assert results_table.corner_of("ss_hot") == "ss_hot"
     assert results_table.corner_of("ss_cold_temp_70") == "ss_cold"
+
+
+def test_views_of_model_logic_and_flow_figures():
+    config = {"cell": [{"name": "cdac", "layout": "build/layout/cdac.gds"}, {"name": "idac"}]}
+    assert results_table.view(config, "", "model.agreement_pct") == "model against schematic, extracted cdac"
+    assert results_table.view(config, "", "model.inl_lsb") == "model"
+    assert results_table.view(config, "", "logic.failures") == "RTL in Icarus, model as plant"
+    assert results_table.view(config, "", "flow.setup_slack_ns") == "routed gates, OpenROAD"
+    assert results_table.view(config, "", "trim.error_pct") == "schematic, extracted cdac"
+    assert results_table.view(config, "layout", "cdac.dnl") == "extracted layout"

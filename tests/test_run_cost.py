@@ -8,12 +8,12 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import run_cost  # noqa: E402
 
 
-def make_run(folder, bench, run, seconds, log_text="done\n"):
+def make_run(folder, bench, run, seconds, log_text="done\n", name="run.log"):
     """Write one run folder whose log is the given seconds younger than its command."""
     path = folder / "spec" / bench / run
     path.mkdir(parents=True)
-    command = path / "run.log.cmd"
-    log = path / "run.log"
+    command = path / (name + ".cmd")
+    log = path / name
     command.write_text("ngspice -b run.sp\n")
     log.write_text(log_text)
     os.utime(command, (1000.0, 1000.0))
@@ -75,3 +75,18 @@ def test_page_needs_one_pair_of_markers():
         run_cost.replace_block("no markers", block)
     with pytest.raises(ValueError):
         run_cost.replace_block(f"{run_cost.END}\n{run_cost.BEGIN}\n", block)
+
+
+def test_command_bench_log_counts(tmp_path):
+    make_run(tmp_path, "model", "tt", 130, name="command.log")
+    make_run(tmp_path, "model", "ss_hot", 125, name="command.log")
+    times = run_cost.run_times(str(tmp_path))
+    assert [round(run[1]) for run in times["model"]] == [125, 130]
+    assert run_cost.table(times).splitlines()[2] == "| model | 2 | 255 | 130 (tt) | not printed |"
+
+
+def test_command_bench_without_its_command_fails(tmp_path):
+    make_run(tmp_path, "flow", "tt", 100, name="command.log")
+    os.remove(tmp_path / "spec" / "flow" / "tt" / "command.log.cmd")
+    with pytest.raises(ValueError):
+        run_cost.run_times(str(tmp_path))

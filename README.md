@@ -41,7 +41,7 @@ such as `_temp_70` moves a corner to that temperature. A row with no value is
 open, with the reason from `signoff/pending`.
 
 <!-- results table: written by scripts/results_table.py, do not edit by hand -->
-Configuration `signoff/pulsegen.toml`, the CI run (.ci/run on a clean clone) of revision 997c440 on 2026-12-24:
+Configuration `signoff/pulsegen.toml`, the CI run (.ci/run on a clean clone) of revision f7925ad on 2026-12-24:
 
 | Figure | Value | Where | Typical (tt) | Runs | View | Limit | Status |
 |---|---|---|---|---|---|---|---|
@@ -56,14 +56,14 @@ Configuration `signoff/pulsegen.toml`, the CI run (.ci/run on a clean clone) of 
 | Slow range code 1 against 127 times its own code 127 width, at 70 C | 1.216 | ff_cold temp=70 | 1.013 | 4 | schematic, extracted cdac | at most 8 % | met |
 | Supply current between pulses, middle range, bench currents excluded | 56.16 | tt | 56.16 | 1 | schematic, extracted cdac | at most 80 uA | met |
 | Bias current within 10 % of final after the supply reaches 90 %, fast and slow supply ramps | 0.3857 | ss_hot | 2 values | 8 | schematic, extracted cdac | at most 10 us | met |
-| Real-number model against transistors, 1 us width | not measured | | | 0 | | at most 2 % | open: the real-number model and its command bench are not built yet |
-| Trim search result against the best capacitor code, self-checking bench | not measured | | | 0 | | at most 1 codes | open: the trim search logic and its self-checking bench are not built yet |
-| Failed checks in the self-checking bench of the trim search | not measured | | | 0 | | at most 0 | open: the trim search logic and its self-checking bench are not built yet |
-| Outputs unknown after reset, Icarus | not measured | | | 0 | | at most 0 | open: the trim search logic and its Icarus reset test are not built yet |
-| Routing violations after the stock OpenROAD flow | not measured | | | 0 | | at most 0 | open: the trim search logic has no OpenROAD flow script yet |
-| Worst setup slack at the slow and fast corners, 5 % derate, 200 MHz | not measured | | | 0 | | at least 0 ns | open: the trim search logic has no OpenROAD flow script yet |
-| Worst hold slack at the slow and fast corners, 5 % derate | not measured | | | 0 | | at least 0 ns | open: the trim search logic has no OpenROAD flow script yet |
-| Reciprocal width against current code, INL over the middle range (model) | not measured | | | 0 | | at most 0.5 LSB | not measured (stretch) |
+| Real-number model against transistors, 1 us width | 0.3586 | tt | 0.3586 | 4 | model against schematic, extracted cdac | at most 2 % | met |
+| Trim search result against the best capacitor code, self-checking bench | 0 | tt | 0 | 1 | RTL in Icarus, model as plant | at most 1 codes | met |
+| Failed checks in the self-checking bench of the trim search | 0 | tt | 0 | 1 | RTL in Icarus, model as plant | at most 0 | met |
+| Outputs unknown after reset, Icarus | 0 | tt | 0 | 1 | RTL in Icarus | at most 0 | met |
+| Routing violations after the stock OpenROAD flow | 0 | tt | 0 | 1 | routed gates, OpenROAD | at most 0 | met |
+| Worst setup slack at the slow and fast corners, 5 % derate, 200 MHz | 0.3388 | tt | 0.3388 | 1 | routed gates, OpenROAD | at least 0 ns | met |
+| Worst hold slack at the slow and fast corners, 5 % derate | 0.1172 | tt | 0.1172 | 1 | routed gates, OpenROAD | at least 0 ns | met |
+| Reciprocal width against current code, INL over the middle range (model) | 0.1468 | ss_hot | 0.1383 | 4 | model | at most 0.5 LSB | met (stretch) |
 | Width error of code 127 before trim, middle range (typical) | 7.574 | tt | 7.574 | 1 | schematic, extracted cdac | at most 10 % | met (stretch) |
 | Fast range code 127 after the middle-range trim, 50 % to 50 % at the farthest site, within 15 % of 10 ns | 10.37 | ff_cold | 10.26 | 4 | schematic, extracted cdac | 8.5 to 11.5 ns | met |
 | Slow range code 127 after the middle-range trim at 70 C, within 5 % of 100 us | 98.34 | ss_hot temp=70 | 97.99 | 4 | schematic, extracted cdac | 95 to 105 us | met |
@@ -73,7 +73,7 @@ Configuration `signoff/pulsegen.toml`, the CI run (.ci/run on a clean clone) of 
 | Slow range RAMP current within 1 % of final after the later of supply at 90 % and IBIAS, worst of four cases; the datasheet's 1 ms bias-line settling | 2184 | ss_hot | 1843 | 4 | schematic, extracted cdac | at most 1000 us | missed, open: out of reach with the diode-connected reference, best 2184 us at ss_hot against 1000 us (tt 1843, ss_cold 1612, ff_cold 1649 us; signoff sim idac_startup, revision b51c09a) after three recorded attempts: 1775 us at tt (revision c04afef), 1841 us at tt (03829c7), 1843 us at tt (d7815be). The gate line (9.9 pF, 25.2 nS at tt and 1 nA) settles to 1 % in no less than 1.81 ms; 1 ms needs a buffer on PBIAS |
 | Leakage into or out of RAMP at 70 C: current DAC at codes 0 and 1, capacitor DAC with the precharge switch open, comparator input, RAMP at 0.8, 1.0 and 1.85 V | 20.2 | ff_cold temp=70 | 8.607 | 4 | schematic, extracted cdac | at most 30 pA | met |
 
-Configuration `signoff/cdac.toml`, the CI run (.ci/run on a clean clone) of revision 997c440 on 2026-12-24:
+Configuration `signoff/cdac.toml`, the CI run (.ci/run on a clean clone) of revision f7925ad on 2026-12-24:
 
 | Figure | Value | Where | Typical (tt) | Runs | View | Limit | Status |
 |---|---|---|---|---|---|---|---|
@@ -95,28 +95,33 @@ The plot below is the first pulse of the main bench at tt, written by
 
 ### Simulation cost
 
-The CI run of revision 997c440 on a clean clone took 732 s (12.2 minutes) on
-8 cores, and its user CPU time was 76.4 minutes (`times` at the end of
-`.ci/run`). `signoff run signoff/pulsegen.toml` took 696 s of it, including
-the planted fault's run of the main bench (133 s), and the capacitor DAC's
-configuration 12 s. A middle-range pulse of the trim bench costs 1,290 to
-1,400 accepted steps, and a slow-range pulse up to 3,630 steps. The main
-bench runs its eleven pulses in one transient.
+The CI run of revision f7925ad on a clean clone took 1,089 s (18.2 minutes) on
+8 cores, and its user CPU time was 110.4 minutes (`times` at the end of
+`.ci/run`). `signoff run signoff/pulsegen.toml` took 1,050 s of it, including
+the three planted faults (281 s: the main bench at tt, the model bench at four
+corners and the logic testbench), and the capacitor DAC's configuration 12 s.
+A middle-range pulse of the trim bench costs 1,290 to 1,400 accepted steps,
+and a slow-range pulse up to 3,630 steps. The main bench runs its eleven
+pulses in one transient.
 
 <!-- cost table: written by scripts/run_cost.py, do not edit by hand -->
-Wall seconds of each bench run of configuration `signoff/pulsegen.toml` in the CI run (.ci/run on a clean clone) of revision 997c440 on 2026-12-24, one ngspice thread a run.
+Wall seconds of each bench run of configuration `signoff/pulsegen.toml` in the CI run (.ci/run on a clean clone) of revision f7925ad on 2026-12-24, one ngspice thread a run (the flow runs on two cores).
 
 | Bench | Runs | Seconds, summed | Longest run, s | Accepted steps of each transient |
 |---|---|---|---|---|
-| trim | 24 | 3118 | 143 (tt_sample_5) | 1,286 to 1,395 |
-| main | 4 | 617 | 157 (tt) | 15,813 to 16,542 |
-| slow | 4 | 320 | 82 (tt_temp_70) | 1,313 to 3,630 |
-| fast | 4 | 184 | 55 (ff_cold) | 1,098 to 1,395 |
-| idac_startup | 4 | 106 | 27 (tt) | not printed |
-| op | 8 | 46 | 8 (tt_temp_0) | not printed |
-| leakage | 4 | 15 | 4 (tt_temp_70) | not printed |
-| startup | 4 | 6 | 2 (ss_hot) | not printed |
-| all | 56 | 4412 | | |
+| trim | 24 | 3666 | 178 (tt_sample_10) | 1,286 to 1,395 |
+| main | 4 | 624 | 161 (ff_cold) | 15,813 to 16,542 |
+| model | 4 | 553 | 143 (ff_cold) | not printed |
+| slow | 4 | 386 | 101 (tt_temp_70) | 1,313 to 3,630 |
+| fast | 4 | 210 | 61 (ff_cold) | 1,098 to 1,395 |
+| idac_startup | 4 | 130 | 35 (tt) | not printed |
+| flow | 1 | 121 | 121 (tt) | not printed |
+| op | 8 | 56 | 9 (tt_temp_0) | not printed |
+| logic | 1 | 51 | 51 (tt) | not printed |
+| leakage | 4 | 19 | 6 (tt_temp_70) | not printed |
+| startup | 4 | 6 | 2 (ss_cold) | not printed |
+| reset | 1 | 0 | 0 (tt) | not printed |
+| all | 63 | 5824 | | |
 <!-- end of cost table -->
 
 ## Use
@@ -133,7 +138,7 @@ each configuration:
     make
     signoff run signoff/pulsegen.toml
 
-The second takes about 12 minutes on 8 cores. It also runs the model bench at
+The second takes about 18 minutes on 8 cores. It also runs the model bench at
 every corner, the trim search's testbench and reset test in Icarus, and the
 OpenROAD flow of the trim search, which needs the flow under `$FLOW_HOME`
 (`/opt/orfs/flow` by default), Icarus Verilog, Yosys and OpenROAD.
