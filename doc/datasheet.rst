@@ -243,9 +243,9 @@ range the model reads about 3 % long at code 127 (10.58 ns against 10.30 ns at
 tt, fast bench). Its cause was not found. One difference is that the
 comparator's block bench drives its input from 50 ohm, while in the circuit the
 12 pF ramp drives it. The records of every current code in
-the three ranges at every corner, from the model, are in ``doc/model_records.rst``,
-written by ``make model-records`` together with the fitted parameter files in
-``model/params``.
+the three ranges at every corner, from the model, are in the Model records,
+which ``make model-records`` writes together with the fitted parameter files
+in ``model/params``.
 
 Changes from the published design
 ---------------------------------

@@ -137,13 +137,13 @@ def fit_code_zero(edges, current, cap_zero, r_precharge=0.0, low=1.0, high=1.5, 
     cap_total = span / inverse_current_integral(low, high, current)
 
     # find the start level whose ramp reaches the low crossing at its time
-    lead = edges["t_ramp_low"] - edges["t_pre"]
-    if lead <= 0:
+    rise_time = edges["t_ramp_low"] - edges["t_pre"]
+    if rise_time <= 0:
         raise FitError("code 0 ramp: RAMP crossed 1.0 V before the precharge opened")
     bottom, top = vstart - 0.3, low
     for _ in range(60):
         middle = 0.5 * (bottom + top)
-        if cap_total * inverse_current_integral(middle, low, current) > lead:
+        if cap_total * inverse_current_integral(middle, low, current) > rise_time:
             bottom = middle
         else:
             top = middle
