@@ -14,7 +14,7 @@ export SYNTH_HDL_FRONTEND = slang
 
 # Slow and fast corners, both repaired
 export CORNERS = slow fast
-export SETUP_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.3
 export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan

@@ -10,6 +10,7 @@ design=trim_search
 results=$work/results/$platform/$design/base
 logs=$work/logs/$platform/$design/base
 lib_dir=$flow_home/platforms/$platform/lib
+rcx_dir=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/librelane/openrcx
 
 fail() {
   echo "flow: $*" >&2
@@ -59,17 +60,19 @@ PY
 [[ $violations =~ ^[0-9]+$ ]] || fail "no routing violation count"
 echo "flow: routing violations $violations, $cells cells, $area um2 without fillers"
 
-# Routed timing, one corner at a time
+# Routed timing, one corner at a time, slow at maximum and fast at minimum RC
 setup=""
 hold=""
 for corner in slow fast; do
   case $corner in
-    slow) libs=$lib_dir/sg13g2_stdcell_slow_1p08V_125C.lib ;;
-    fast) libs=$lib_dir/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+    slow) libs=$lib_dir/sg13g2_stdcell_slow_1p08V_125C.lib; rc=max ;;
+    fast) libs=$lib_dir/sg13g2_stdcell_fast_1p32V_m40C.lib; rc=min ;;
   esac
-  echo "flow: timing at $corner"
-  if ! STA_CORNER=$corner STA_LIBS=$libs STA_ODB=$results/6_final.odb \
-      STA_SPEF=$results/6_final.spef STA_SDC=$root/flow/constraint.sdc \
+  rules=$rcx_dir/ihp-sg13g2.$rc.magic.rules
+  [ -s "$rules" ] || fail "no $rc extraction rules at $rules"
+  echo "flow: timing at $corner with $rc RC"
+  if ! STA_CORNER=$corner STA_LIBS=$libs STA_ODB=$results/6_final.odb STA_RCX=$rules \
+      STA_SPEF=$work/$corner.spef STA_SDC=$root/flow/constraint.sdc \
       STA_RESULT=$work/sta_$corner.txt \
       openroad -no_init -no_splash -exit "$root/flow/sta.tcl" > sta_$corner.log 2>&1; then
     tail -n 20 sta_$corner.log >&2
@@ -80,7 +83,7 @@ for corner in slow fast; do
   electrical=$(awk '$1 == "electrical" { print $2 }' sta_$corner.txt)
   number='^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$'
   [[ $corner_setup =~ $number && $corner_hold =~ $number ]] || fail "no slack at $corner"
-  echo "flow: $corner setup slack $corner_setup ns, hold slack $corner_hold ns, $electrical slew, load or fanout violations"
+  echo "flow: $corner ($rc RC) setup slack $corner_setup ns, hold slack $corner_hold ns, $electrical slew, load or fanout violations"
   setup=$(python3 -c "import sys; print(min(float(v) for v in sys.argv[1:]))" $corner_setup $setup)
   hold=$(python3 -c "import sys; print(min(float(v) for v in sys.argv[1:]))" $corner_hold $hold)
 done

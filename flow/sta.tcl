@@ -4,6 +4,13 @@ foreach lib $::env(STA_LIBS) {
   read_liberty $lib
 }
 read_db $::env(STA_ODB)
+
+# Extract at the corner's own RC
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(STA_RCX)
+write_spef $::env(STA_SPEF)
+file delete trim_search.totCap
+
 read_sdc $::env(STA_SDC)
 set_propagated_clock [all_clocks]
 read_spef $::env(STA_SPEF)
