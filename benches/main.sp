@@ -113,8 +113,9 @@ reset
 tran 0.1n 25.5u 0 $cap
 let steps = length(time)
 echo "main sequence in $&steps steps"
-meas tran idle_vdd avg i(vdd) from=3.8u to=4.4u
-meas tran idle_vddl avg i(vddl) from=3.8u to=4.4u
+* idle supply current from 0.4 us after the first pulse to 50 ns before the select changes
+meas tran idle_vdd avg i(vdd) from=3.5u to=3.95u
+meas tran idle_vddl avg i(vddl) from=3.5u to=3.95u
 let idle_ua = (-idle_vdd - idle_vddl - 100n) * 1e6
 print idle_ua
 wrdata main_sites.txt v(site0) v(site1) v(site2) v(site3) v(trig)
