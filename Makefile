@@ -42,10 +42,19 @@ main: all
 # drawn capacitor DAC from its Magic script
 all: layout
 layout: build/layout/cdac.gds
+# Magic exits 0 even when the script stops on a Tcl error, so remove the old
+# layout first, let the script write a partial name, and rename it only when
+# the log shows no error and the script's last line.
 build/layout/cdac.gds: layout/cdac.tcl | build
 	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/cdac.tcl > magic.log 2>&1
-	@test -s $@ || { echo "no layout from layout/cdac.tcl, see build/layout/magic.log"; exit 1; }
+	rm -f $@ build/layout/cdac_partial.gds build/layout/magic.log
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/cdac.tcl < /dev/null > magic.log 2>&1
+	@if grep -i -n "error" build/layout/magic.log; then \
+	  echo "Magic reported an error in layout/cdac.tcl, see build/layout/magic.log"; exit 1; fi
+	@grep -q "^cdac written to cdac_partial.gds" build/layout/magic.log || { \
+	  echo "layout/cdac.tcl did not finish, see build/layout/magic.log"; exit 1; }
+	@test -s build/layout/cdac_partial.gds || { echo "no layout from layout/cdac.tcl, see build/layout/magic.log"; exit 1; }
+	mv build/layout/cdac_partial.gds $@
 
 .PHONY: layout_picture
 # picture of the drawn capacitor DAC for the documents

@@ -383,5 +383,6 @@ set problems [feedback count]
 for {set k 0} {$k < $problems && $k < 20} {incr k} {
     puts "feedback: [feedback find $k]"
 }
-gds write cdac.gds
+gds write cdac_partial.gds
+puts "cdac written to cdac_partial.gds"
 quit -noprompt
