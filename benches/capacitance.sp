@@ -31,11 +31,12 @@ rb7 b7_src b7 1k
 
 xdut ramp vstart pre b0 b1 b2 b3 b4 b5 b6 b7 vss cdac
 
-.param vdd=3.3
+* drive the code gates at the corner's supply
 .csparam vdd_level={vdd}
 
 .control
 set noinit
+echo "code gates driven at $&vdd_level V"
 let test_hz = 1e6
 let codes = 256
 let cap = vector(256) * 0

@@ -11,7 +11,7 @@ BENCH = ROOT / "benches" / "capacitance.sp"
 UNIT = 62.5e-15
 
 
-def fixture_cdac(weights, ramp_node="RAMP"):
+def fixture_cdac(weights, ramp_node="RAMP", threshold=1.65):
     """Ideal cdac with the given bit weights in units, for a known answer."""
     lines = [
         ".subckt cdac RAMP VSTART PRE B0 B1 B2 B3 B4 B5 B6 B7 VSS",
@@ -20,15 +20,17 @@ def fixture_cdac(weights, ramp_node="RAMP"):
     for bit, weight in enumerate(weights):
         lines.append(f"c{bit} {ramp_node} bot{bit} {weight * UNIT}")
         lines.append(f"b{bit} bot{bit} VSTART i = v(bot{bit}, VSTART) * "
-                     f"(1e-13 + 1.0 / (1 + exp(-20 * (v(B{bit}, VSS) - 1.65))))")
+                     f"(1e-13 + 1.0 / (1 + exp(-20 * (v(B{bit}, VSS) - {threshold}))))")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
 
-def run_bench(tmp_path, cdac_text):
+def run_bench(tmp_path, cdac_text, vdd=3.3):
     """Run the bench deck on a fixture cdac and return its printed figures."""
     deck = BENCH.read_text().splitlines()
-    deck.insert(1, ".include fixture.spice")
+    # Stand in for the corner header, which sets the supply
+    deck.insert(1, f".param vdd={vdd}")
+    deck.insert(2, ".include fixture.spice")
     (tmp_path / "fixture.spice").write_text(cdac_text)
     (tmp_path / "run.sp").write_text("\n".join(deck) + "\n")
     print(f"running the capacitance bench in {tmp_path}")
@@ -79,3 +81,14 @@ def test_open_ramp_prints_no_dnl(tmp_path):
     figures, output = run_bench(tmp_path, fixture_cdac(BINARY, ramp_node="loose"))
     assert "dnl_lsb" not in figures
     assert "capacitance measurement failed" in output
+
+
+@pytest.mark.parametrize("vdd, unit_ff", [(3.0, 62.5), (1.2, None)])
+def test_gates_follow_the_corner_supply(tmp_path, vdd, unit_ff):
+    # Switches that turn on near 2 V are closed by a 3.0 V corner and stay nearly open at 1.2 V
+    figures, output = run_bench(tmp_path, fixture_cdac(BINARY, threshold=2.0), vdd=vdd)
+    assert f"code gates driven at {vdd:g} V" in output
+    if unit_ff:
+        assert figures["unit_ff"] == pytest.approx(unit_ff, rel=1e-3)
+    else:
+        assert figures.get("unit_ff", 0) < 0.1 * UNIT * 1e15

@@ -30,6 +30,7 @@ xdut ramp vstart pre b0 b1 b2 b3 b4 b5 b6 b7 0 cdac
 
 .option method=gear reltol=1e-4
 .save v(ramp)
+.csparam vdd_value={vdd}
 
 .control
 set noinit
@@ -40,7 +41,6 @@ let codes[2] = 127
 let codes[3] = 128
 let codes[4] = 255
 let cap = vector(5)
-let vdd_value = 3.3
 let i = 0
 while i < 5
   * drive the bits of this code
