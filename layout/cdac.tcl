@@ -2,9 +2,15 @@
 
 # The array is 16 x 16 units in a ring of dummies. Every column is split into a
 # lower and an upper half of 8 units, and each half has its own switches at
-# its own edge of the array, so every unit brings 0.5 um of switch width and
-# one equal share of bottom-plate wire. The upper half is the lower half
-# turned by 180 degrees about the array centre.
+# its own edge of the array, so every unit brings 0.5 um of switch width. The
+# upper half is the lower half turned by 180 degrees about the array centre.
+
+# Only the units of bits 4 to 7 carry equal shares of bottom-plate wire. Bits 0
+# to 3 share the half-columns of columns 7 and 8, where each bit needs its own
+# lane and switch for one to four units, so their units carry two to five
+# times the wire of a large-bit unit, and their side-by-side lanes couple.
+# Moving lanes to Metal3 to cut that coupling raised the wire to the substrate
+# by more and made the DNL worse.
 
 # Every switch is a single gate finger as wide as its units together. The
 # extraction gives one transistor per finger, and every whole-circuit bench
@@ -15,7 +21,7 @@ set pitch_x 12.4
 set pitch_y 8.2
 set plate 7.6
 set contact_inset 0.8
-set lane_width 0.3
+set lane_width 0.2
 set lane_first 7.9
 set lane_step 1.0
 set centre_x [expr {(15 * $pitch_x + $plate) / 2.0}]
@@ -26,6 +32,8 @@ set jog_top -11.2
 set jog_step 0.9
 set device_y -16.5
 set vstart_y [expr {$device_y + 4.8}]
+set vstart_bar 3.0
+set vstart_riser 5.0
 set bus_first [expr {$device_y - 1.0}]
 set bus_step 0.8
 set tap_y [expr {$bus_first - 8 * $bus_step}]
@@ -264,6 +272,9 @@ for {set half 0} {$half <= 1} {incr half} {
 }
 
 # switch row buses, VSTART bars and substrate ties in both rows
+# Each VSTART bar carries half the ramp current in the fast range (0.64 mA)
+# and is fed from its right end only, so it is drawn 3 um tall to keep the
+# bottom plates within a few mV of the VSTART port.
 set row_left [expr {-$pitch_x - 12.0}]
 set row_right [expr {16 * $pitch_x + 4.0}]
 set vstart_x [expr {16 * $pitch_x + 10.0}]
@@ -283,7 +294,7 @@ foreach side {0 1} {
         rect via2 $join_x $y1 [expr {$join_x + 0.3}] $y2
     }
     set y1 $vstart_y
-    set y2 [expr {$vstart_y + 0.3}]
+    set y2 [expr {$vstart_y + $vstart_bar}]
     if {$side} { lassign [list [mirror_y $y2] [mirror_y $y1]] y1 y2 }
     rect m1 [expr {-$pitch_x}] $y1 [expr {$vstart_x + 0.6}] $y2
 
@@ -307,7 +318,7 @@ for {set bit 0} {$bit < 8} {incr bit} {
 }
 
 # VSTART and VSS lines at the right
-rect m1 $vstart_x $vstart_y [expr {$vstart_x + 0.6}] [mirror_y $vstart_y]
+rect m1 [expr {$vstart_x + 0.6 - $vstart_riser}] $vstart_y [expr {$vstart_x + 0.6}] [mirror_y $vstart_y]
 set vss_low [expr {$tap_y - 0.2}]
 rect m2 $vss_x $vss_low [expr {$vss_x + 0.6}] [mirror_y $vss_low]
 

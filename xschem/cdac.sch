@@ -318,4 +318,4 @@ C {lab_pin.sym} 1620 2570 0 1 {name=l318 lab=BOT0_0}
 C {lab_pin.sym} 1580 2600 0 0 {name=l319 lab=B0}
 C {lab_pin.sym} 1620 2630 0 1 {name=l320 lab=VSTART}
 C {lab_pin.sym} 1620 2600 0 1 {name=l321 lab=VSS}
-T {Each slice is one array half-column: its units and one single-finger switch 0.5u wide per unit, so the on-resistance and off-state parasitic of every bit scale with its weight. One finger per switch keeps the extracted cdac to 39 transistors.} 0 -450 0 0 0.3 0.3 {}
+T {Each slice is one array half-column: its units and one single-finger switch 0.5u wide per unit, so the on-resistance and switch junctions of every bit scale with its weight. The drawn bottom-plate wire scales with weight for bits 4 to 7 only. Bits 0 to 3 share two half-columns and carry 2 to 5 times the wire per unit. One finger per switch keeps the extracted cdac to 39 transistors.} 0 -450 0 0 0.3 0.3 {}
