@@ -14,6 +14,7 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 ACTIV, CONT, PSD, NWELL, IND = (1, 0), (6, 0), (14, 0), (31, 0), (27, 0)
 METAL1, METAL2, METAL3, TOPMETAL2 = (8, 0), (10, 0), (30, 0), (134, 0)
+METALS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3, "Metal4": (50, 0), "Metal5": (67, 0)}
 
 
 class Drawing:
@@ -203,6 +204,34 @@ def test_metal2_wide_space(tmp_path, width, gap, run, violations, space):
         assert "m2_e_space_um" not in figures
     else:
         assert figures["m2_e_space_um"] == pytest.approx(space, abs=1e-4)
+
+
+def read_pairs(name):
+    """Rows of a pair case file: rule, layer, width, gap, run, violations, space or '-'."""
+    rows = []
+    with open(os.path.join(CASES, name)) as stream:
+        for line in stream:
+            fields = line.split("#")[0].split()
+            if not fields:
+                continue
+            rule, layer, width, gap, run, violations, space = fields
+            rows.append(pytest.param(rule, METALS[layer], float(width), float(gap), float(run), int(violations),
+                                     None if space == "-" else float(space), id=f"{rule}-{width}-{gap}-{run}"))
+    return rows
+
+
+@pytest.mark.parametrize("rule, layer, width, gap, run, violations, space", read_pairs("wide_space_pairs.txt"))
+def test_wide_space_of_each_metal(tmp_path, rule, layer, width, gap, run, violations, space):
+    print(f"{rule}: {width} um line, neighbour {gap} um away over {run} um")
+    drawing = with_strap(with_tie(pair(Drawing(), layer, width, gap, run)))
+    figures, text = measure(drawing, tmp_path)
+    name = f"{rule.lower().replace('.', '_')}_space_um"
+    assert figures["wide_space_violations"] == violations
+    assert (f"{rule} violation" in text) == (violations > 0)
+    if space is None:
+        assert name not in figures
+    else:
+        assert figures[name] == pytest.approx(space, abs=1e-4)
 
 
 @pytest.mark.parametrize("layer, violations", [(METAL1, 0), (METAL2, 1)])
