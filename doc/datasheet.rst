@@ -272,8 +272,10 @@ Characterizing Ferroelectric Devices*, section II, with these changes:
   switches, so an off switch sits at Vgs = -0.8 V.
 * The capacitor DAC is drawn as a 16 x 16 common-centroid array inside a ring
   of dummies. Each half-column of a bit has its own switch, a single gate
-  finger with 0.5 um of width for each unit, so every unit's bottom plate is
-  wired and switched alike. The schematic has the same 32 slices.
+  finger with 0.5 um of width for each unit, so every unit is switched alike.
+  The units of bits 4 to 7 are also wired alike. Bits 0 to 3 share two
+  half-columns and carry more bottom-plate wire for each unit (Capacitor DAC
+  layout). The schematic has the same 32 slices.
 * The unit bias is 10 uA, 100 nA or 1 nA directly, and the capacitor DAC is
   sized for a nominal 12.7 pF (code about 203), so the trim has about 20 % of
   range on each side.
@@ -316,10 +318,6 @@ the ramp current's drop on the closed precharge switch.
 
 .. image:: fast_pulse.png
 
-The drawn capacitor DAC (``make layout_picture``):
-
-.. image:: cdac_layout.png
-
 In the same CI run the trim search logic passed its testbench with no failed
 check in 26 cases and landed on the best code in each (code error 0), with
 triggers locked to the clock, offset from it and scattered. Its reset test saw
@@ -350,3 +348,82 @@ moved by 1.8 %, and with the cap at a quarter and an eighth it gave 12.424
 and 12.470 ms, so it scatters by about 1 % rather than converging (design
 notes, Slow code 1 against the step cap). Its ratio row has a limit of 8 %,
 and the scatter is listed as an open item.
+
+Capacitor DAC layout
+--------------------
+
+The capacitor DAC is a 16 x 16 array of 62.5 fF cap_cmim units inside a ring
+of dummy units, 43,964 um2 in a box of 244.9 um by 179.5 um. Every column is
+split into two halves of 8 units, each half has its code switches at its own
+edge of the array, and the upper half is the lower half turned by 180 degrees,
+so every bit is common-centroid. Bits 4 to 7 fill whole half-columns. Bits 0
+to 3 and one dummy unit share the two half-columns next to the centre, where
+each bit has its own lane and switch. The picture is drawn by
+``make layout_picture``.
+
+.. image:: cdac_layout.png
+
+The table gives the capacitance of each bit's bottom-plate nets to everything
+but RAMP (substrate, VSS, VSTART, gate lines and the other bits' nets), divided
+by the bit's units. It is taken from the extracted cdac of
+``signoff run signoff/cdac.toml`` at revision 5cfe950. Each small bit needs a
+whole lane and switch for one to four units, and its lane runs beside the
+lanes of the other small bits, so its units carry two to five times the wire
+of a large-bit unit.
+
+=====  =====  =======================
+Bit    Units  Wire for each unit, fF
+=====  =====  =======================
+0      1      6.25
+1      2      6.57
+2      4      4.68
+3      8      3.08
+4      16     1.43
+5      32     1.51
+6      64     1.43
+7      128    1.43
+=====  =====  =======================
+
+The extra wire makes the small bits light, and the coupling between their
+lanes (up to 7.9 fF, between bits 2 and 3) makes a small bit's weight depend on
+the bits above it. The worst step is therefore into bit 2 with bit 3 off (131
+to 132). The step from 127 to 128 is within 0.007 LSB of one LSB at tt, so the
+off-state wire of bits 0 to 6 together matches that of bit 7 well within the
+31 fF that the trim allows. The DNL over all 255 steps is given below from the
+capacitance bench on the extracted cdac, with the code gates driven at each
+corner's supply. The first column is the layout with 0.3 um lanes (revision
+db23541) and the second the present one with 0.2 um lanes (revision 5cfe950).
+
+=========  =================  =================  ==============
+Corner     DNL, 0.3 um lanes  DNL, 0.2 um lanes  LSB (5cfe950)
+=========  =================  =================  ==============
+tt         0.207 LSB          0.196 LSB          61.8 fF
+ss_hot     0.190 LSB          0.180 LSB          67.9 fF
+ss_cold    0.190 LSB          0.180 LSB          67.9 fF
+ff_cold    0.228 LSB          0.216 LSB          55.7 fF
+=========  =================  =================  ==============
+
+Each switch row returns its units' current through a Metal1 VSTART bar below
+the row, fed from its right end, and a Metal1 riser at the right edge of the
+array carries it to the VSTART port at the middle of that edge. While the ramp
+runs in the fast range each row carries half of 127 x IBIAS (0.64 mA), so the
+drop along the bar and the riser lifts the bottom plates and the ramp starts
+higher by about the mean lift. The bars are 3.0 um and the riser 5.0 um wide.
+The extracted netlist holds capacitance only, so no bench sees this drop. The
+table gives it as computed from the drawn geometry with every unit on and
+the Metal1 sheet resistance of the kit's Magic extraction rules, 110 mohm/sq
+typical and 135 mohm/sq at the high corner (in parentheses). The upper row
+lifts about 15 % less because its part of the riser is shorter.
+
+======================================  ==================  ==================
+Drawing                                 Mean lift, lower    Largest lift,
+                                        row                 lower row
+======================================  ==================  ==================
+0.3 um bars, 0.6 um riser (db23541)     29 mV (36 mV)       37 mV (45 mV)
+3.0 um bars, 5.0 um riser (5cfe950)     3.1 mV (3.8 mV)     3.8 mV (4.7 mV)
+======================================  ==================  ==================
+
+The ramp rises at about 100 mV/ns in the fast range, so the old lift
+shortened the fast-range pulse by about 0.3 ns (3 %) and the present one by
+0.03 ns. The present lift is below the 6.4 mV that the 5 ohm limit on the
+VSTART source allows at 1.27 mA.

@@ -307,6 +307,52 @@ Extracted switch count
    error of 0.514 % against 0.511 % and about 1,200 accepted steps a pulse
    against 1,190.
 
+Capacitor DAC lanes, bench supply and VSTART bars
+-------------------------------------------------
+
+Stale layout after a script error
+   With an undefined variable in a copy of ``layout/cdac.tcl``, Magic printed
+   "Error parsing", exited 0 and left the old ``build/layout/cdac.gds`` in
+   place, so DRC, LVS and the DNL judged the old drawing. The build now
+   removes the layout first, the script writes ``cdac_partial.gds`` and
+   prints a last line, and make renames the file only when the log holds no
+   error and that line. In a scratch copy of the tree the same error now stops
+   ``make layout`` with "Magic reported an error in layout/cdac.tcl" and no
+   layout, and a script cut short by an early ``quit`` stops it with "did
+   not finish".
+
+Capacitance bench supply
+   ``benches/capacitance.sp`` set its own vdd of 3.3 V after the corner
+   header, so the code gates saw 3.3 V at every corner. The line is gone and
+   the bench prints the gate level. The DNL did not move in its six printed
+   digits (revision db23541), because even at 3.0 V the switches'
+   on-resistance is far below the 1 MHz test impedance.
+
+Small-bit lanes
+   The units of bits 0 to 3 carried 3.2 to 6.9 fF of bottom-plate wire
+   against 1.44 fF for bits 4 to 7, and the lanes of bits 1 to 3, 0.7 um apart
+   on Metal5, coupled by 6.4 and 8.7 fF. With that coupling deleted from the
+   extracted netlist by hand, the DNL at tt fell from 0.207 to 0.091 LSB, and
+   with the wire of bits 0 and 1 also cut to the large-bit value it fell to
+   0.059 LSB. Odd lanes on Metal3 cut the coupling to about 2 fF, but a lone
+   Metal3 lane has more fringe capacitance to the substrate than a Metal5
+   lane between plates, and bit 3's wire to VSS rose from 9.4 to 15.9 fF. The
+   DNL rose to 0.294 LSB, and to 0.251 LSB with lane 2 alone on Metal3. Equal
+   wire for each unit would need shorter small-bit lanes, which breaks the
+   common centroid, or dummy wire on the 240 large-bit units, about 0.45 pF
+   more at code 0. Lanes of 0.2 um instead of 0.3 um gave 0.196 LSB and are
+   kept, and the layout script, the schematic and the datasheet now say that
+   only bits 4 to 7 are wired alike.
+
+VSTART bar drop
+   Each switch row's VSTART bar was 0.3 um of Metal1 over 221 um, fed from
+   its right end, and the riser to the port was 0.6 um wide. With 110 mohm/sq
+   and 0.64 mA spread over the lower row, the bottom plates rose by 29 mV on
+   average and 37 mV at the far end, a third of it in the riser. The
+   extraction holds no wire resistance, so no bench showed it. Bars of 3.0 um
+   and a 5.0 um riser, in room that Metal1 did not use, give 3.1 and 3.8 mV at
+   the same area, with DRC, LVS and the rule script clean.
+
 Whole generator
 ---------------
 
