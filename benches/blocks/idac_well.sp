@@ -2,19 +2,32 @@ Current DAC unit well against the substrate
 .lib cornerDIO.lib dio_ff
 .temp 70
 
-* one unit's well on its source drain X, about 6 um x 4 um, to VSS
-* X sits just below VDD at 3.6 V and 1 nA a unit, and the kit's deep-NWell diode
-* stands in for the plain NWell, for which the kit has no model.
-vx x 0 dc 3.45 ac 1
-xwell x 0 ddnwpsub l=6u w=4u
+* one unit's well on the reference's source drain and on an output's
+* Levels are the slow range at ff, 3.6 V, 70 C: the reference sits at PBIAS less
+* its cascode drop, the outputs where the second follower holds them.
+vref xref 0 3.32
+vout xout 0 dc 2.06 ac 1
+xwell_ref xref xref 0 isolbox l=4.86u w=2.97u
+xwell_out xout xout 0 isolbox l=4.86u w=2.97u
+
+* the same junction from the deep-NWell diode alone
+vcheck xcheck 0 3.32
+xwell_check xcheck 0 ddnwpsub l=4.86u w=2.97u
 
 .control
 op
-let leakage_fa = -vx#branch * 1e15
-let share_ppm = leakage_fa * 1e-15 / 1n * 1e6
+let ref_fa = -vref#branch * 1e15
+let out_fa = -vout#branch * 1e15
+let check_fa = -vcheck#branch * 1e15
+let left_fa = ref_fa - out_fa
+let left_pct = left_fa * 1e-15 / 1n * 100
+echo "well leakage at 70 C: $&ref_fa fA at the reference, $&out_fa fA at an output"
+echo "deep-NWell diode alone at the reference level: $&check_fa fA"
+echo "left over a unit: $&left_fa fA, $&left_pct % of a 1 nA unit"
+
+* capacitance at the output level
 ac lin 1 1e6 1e6
-let capacitance_ff = abs(imag(vx#branch)) / (2 * pi * 1e6) * 1e15
-echo "well leakage at 70 C: $&op1.leakage_fa fA, $&op1.share_ppm ppm of a 1 nA unit"
-echo "well capacitance at X: $&capacitance_ff fF"
+let capacitance_ff = abs(imag(vout#branch)) / (2 * pi * 1e6) * 1e15
+echo "well capacitance at an output's source drain: $&capacitance_ff fF"
 .endc
 .end
