@@ -109,3 +109,13 @@ PLOT_LABEL ?= signoff run of $(shell git rev-parse --short HEAD)
 plots:
 	python3 scripts/plot_results.py --runs build/signoff/pulsegen/spec \
 	  --model build/model_records --label '$(PLOT_LABEL)'
+
+.PHONY: cdac_merged
+# extracted capacitor DAC with the MIM units of each slice merged into one
+all: cdac_merged
+cdac_merged: build/extracted/cdac_merged.spice
+build/extracted/cdac.spice: build/layout/cdac.gds build/cdac.spice
+	signoff extract signoff/cdac.toml cdac
+	@test -s $@ || { echo "no extraction of the capacitor DAC"; exit 1; }
+build/extracted/cdac_merged.spice: build/extracted/cdac.spice scripts/merge_mim.py
+	python3 scripts/merge_mim.py $< $@

@@ -4,8 +4,8 @@
 
 * current DAC, capacitor DAC with the precharge switch open and comparator input
 * RAMP is held at the ground node and the leakage circuit's VSS sits at minus the
-* RAMP level. Held at a nonzero level, the 55 mohm series resistors of the 255
-* cap_cmim units round to a residue of tens of pA, which hides the leakage.
+* RAMP level. Held at a nonzero level, the 55 mohm series resistors of the
+* cap_cmim units round to a residue of pA, which hides the leakage.
 vleak_ground vss_leak 0 -0.8
 vleak_supply vdd_leak vss_leak {vdd}
 vhold ramp_hold 0 0
