@@ -15,6 +15,11 @@ alterparam idac_code = 127
 * options of the netlist, so they are set again after each one. With abstol 1e-15 the
 * operating point at ff_cold fails on branches that carry no current, and 1e-14 moves
 * the code 1 width by 0.04 %.
+* ngspice puts gmin across every diode junction, and each current DAC well has four,
+* so at the default 1e-12 S a well carries 4 gmin x VX (8 to 12 pA) whatever its
+* size, against about 0.2 pA of junction leakage a unit. The reference's well then
+* lifts every unit while a bit loses one well's share, which moved the code 1 ratio
+* by 0.7 %, so gmin is 1e-15.
 let cap127 = 0.2u * cap_scale
 let cap1 = 25u * cap_scale
 set cap127 = $&cap127
@@ -23,7 +28,7 @@ set cap1 = $&cap1
 * code 127, about 100 us
 alterparam ttrig = 20u
 reset
-option chgtol=1e-16 abstol=1e-14
+option chgtol=1e-16 abstol=1e-14 gmin=1e-15
 tran 1n 180u 0 $cap127
 meas tran w127 trig v(site3) val=$vhalf rise=1 targ v(site3) val=$vhalf fall=1
 let slow_steps127 = length(time)
@@ -33,7 +38,7 @@ set w127 = $&w127
 * code 1, about 12.7 ms
 alterparam idac_code = 1
 reset
-option chgtol=1e-16 abstol=1e-14
+option chgtol=1e-16 abstol=1e-14 gmin=1e-15
 tran 1n 18m 0 $cap1
 meas tran w1 trig v(site3) val=$vhalf rise=1 targ v(site3) val=$vhalf fall=1
 let slow_steps1 = length(time)

@@ -10,20 +10,29 @@ vout xout 0 dc 2.06 ac 1
 xwell_ref xref xref 0 isolbox l=4.86u w=2.97u
 xwell_out xout xout 0 isolbox l=4.86u w=2.97u
 
-* the same junction from the deep-NWell diode alone
+* the same junction from the deep-NWell diode alone, and 64 units in one
 vcheck xcheck 0 3.32
 xwell_check xcheck 0 ddnwpsub l=4.86u w=2.97u
+vbit xbit 0 2.06
+xwell_bit xbit xbit 0 isolbox l=4.86u w=2.97u mf=64
 
 .control
-op
-let ref_fa = -vref#branch * 1e15
-let out_fa = -vout#branch * 1e15
-let check_fa = -vcheck#branch * 1e15
-let left_fa = ref_fa - out_fa
-let left_pct = left_fa * 1e-15 / 1n * 100
-echo "well leakage at 70 C: $&ref_fa fA at the reference, $&out_fa fA at an output"
-echo "deep-NWell diode alone at the reference level: $&check_fa fA"
-echo "left over a unit: $&left_fa fA, $&left_pct % of a 1 nA unit"
+* compare the default gmin with 1e-15
+* ngspice puts gmin across each of the diode's four junctions, which at 1e-12 S
+* hides the junction leakage.
+foreach conductance 1e-12 1e-15
+  option gmin=$conductance
+  op
+  let ref_fa = -vref#branch * 1e15
+  let out_fa = -vout#branch * 1e15
+  let check_fa = -vcheck#branch * 1e15
+  let bit_fa = -vbit#branch * 1e15
+  let left_fa = ref_fa - out_fa
+  let left_pct = left_fa * 1e-15 / 1n * 100
+  echo "gmin $conductance S: well leakage at 70 C $&ref_fa fA at the reference, $&out_fa fA at an output"
+  echo "  deep-NWell diode alone at the reference level $&check_fa fA, 64 units at an output $&bit_fa fA"
+  echo "  left over a unit: $&left_fa fA, $&left_pct % of a 1 nA unit"
+end
 
 * capacitance at the output level
 ac lin 1 1e6 1e6
