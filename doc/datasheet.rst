@@ -112,6 +112,60 @@ Start-up of RAMP current, middle    33 us to 1 %, worst corner
 Start-up of RAMP current, slow      2.2 ms to 1 %, worst corner
 ==================================  ==========================================
 
+Current DAC
+-----------
+
+The current DAC holds one diode-connected reference unit on IBIAS and 127
+output units in binary groups. Each unit is a 12u/2.6u PMOS source and a
+2u/0.45u cascode steering pair, which passes the unit current into RAMP or into
+VSTART. The steering pair sits in its own NWell on the source drain, so an off
+cascode's drain junction sees only the source drain less RAMP. That well's
+junction to the substrate (4.86 x 2.97 um a unit) is part of every
+whole-circuit simulation, as are the wells of the bias block's PMOS that sit
+on their own sources. At ff, 3.6 V and 70 C a unit's well leaks about 0.2 pA
+(``benches/blocks/idac_well.sp``), so the wells move the slow range by
+little:
+
+========  =================  =================  ================  ================
+Corner    Code 1, no wells   Code 1, wells      Ratio, no wells   Ratio, wells
+========  =================  =================  ================  ================
+tt        12.4493 ms         12.4470 ms         +0.033 %          -0.016 %
+ss_hot    12.5020 ms         12.5007 ms         +0.100 %          +0.053 %
+ss_cold   12.5020 ms         12.5007 ms         +0.100 %          +0.053 %
+ff_cold   12.4413 ms         12.4381 ms         -0.268 %          -0.319 %
+========  =================  =================  ================  ================
+
+The ratio is slow-range code 1 against 127 times its own code 127 width, at
+70 C, from the slow bench (schematic blocks, merged extracted cdac, revision
+094736d, the columns without wells with the wells taken out of the
+netlists). ss_hot and ss_cold are the same corner at 70 C.
+
+Ramp leakage
+------------
+
+In the slow range RAMP charges at 1 nA a unit, so leakage at RAMP adds to the
+code 1 error. The leakage row of the results table is a DC run at 70 C with
+RAMP held at 0.8, 1.0 and 1.85 V. It covers:
+
+* the off RAMP-side cascodes of the current DAC at codes 0 and 1 (channel,
+  gate-induced drain leakage and drain junction),
+* the capacitor DAC at code 0 with the precharge switch open,
+* the comparator input.
+
+It does not cover:
+
+* The off bits' bottom plates at a trimmed code. Such a plate floats on its
+  MIM, follows RAMP up, and passes its switch's leakage on to RAMP, which no
+  operating point shows. ``benches/blocks/cdac_leakage.sp`` lets the plates
+  settle in a transient after RAMP steps from VSTART to each level. At code
+  190 (bits 0 and 6 off), ff, 3.6 V and 70 C, they add -0.031 pA at RAMP
+  1.0 V and -0.078 pA at 1.85 V (merged extracted cdac, revision 094736d), against
+  20.2 pA for the row at ff_cold (leakage bench at 70 C, revision 094736d). At code 211 they add -0.054 pA at
+  1.85 V.
+* MIM dielectric leakage, which the PDK does not model.
+* The current DAC wells, which load the source drains and not RAMP. They
+  change the unit current and are part of the slow-range rows.
+
 Trim
 ----
 

@@ -543,6 +543,60 @@ Well diode of the current DAC unit
    same X voltage, so the output units lose what their sources gain and the
    error cancels to first order.
 
+Current DAC wells and the slow-range residue
+--------------------------------------------
+
+Well diode refused by the sign-off run
+   The NWell of each unit's steering pair sits on its source drain X, so its
+   junction to the substrate loads X. The kit's diode for it (``ddnwpsub``)
+   in ``idac_unit`` runs in ``signoff sim``, but ``signoff run`` of a
+   configuration holding only the leakage bench stopped with "the schematic
+   of idac_unit has no .subckt ddnwpsub, which idac_unit uses" (scratch run
+   on revision 686abdf with the wells added as ``ddnwpsub``), because the
+   sign-off tool's list of kit devices does not hold ``ddnwpsub``. It holds
+   the kit's isolation box (``isolbox``), whose NWell junction is the same
+   ``ddnwpsub``. Every well is now an ``isolbox`` with its inner P-well tied
+   to the well, which leaves that junction alone, and the same run passed.
+   The unit has a substrate port, tied to VSS in the current DAC, and the six
+   bias-block wells on their own sources (N1, VCASC, T2, VF, VOFF, XO) got the
+   same. Each well is the smallest that the kit's rules allow around its
+   devices (4.86 x 2.97 um for a steering pair).
+
+Well leakage made by gmin
+   With the wells in, the slow range's code 127 got 1.1 % shorter and its
+   code 1 ratio moved from +0.03 % to +0.76 % (slow bench, tt, 70 C, revision
+   1f59aaa with and without the wells). At ff and 70 C a unit's well read
+   13.5 pA at 3.32 V and 8.4 pA at 2.06 V, and 64 units in one diode only
+   19 pA. ngspice puts gmin (1e-12 S) across every diode junction, and the
+   kit's diode has four, so the figure was 4 gmin x V whatever the area. The
+   reference's well then lifted every unit by about 12 pA, while each bit
+   lost a single well's 8 pA rather than one a unit. With gmin at 1e-15 a
+   unit's well leaks about 0.2 pA (``benches/blocks/idac_well.sp``), and the
+   slow bench sets gmin to 1e-15 with its other tolerances.
+
+Slow code 1 against the step cap
+   The scatter of the slow range's code 1 width with the step cap (Whole
+   generator) came from the solver's residue on RAMP. Each of the 324
+   cap_cmim units of the extracted capacitor DAC carries a 55 mohm series
+   resistor, about 5,900 S on RAMP in all. In double precision that leaves a
+   current residue on RAMP of tens of pA (RAMP leakage hidden by the
+   capacitor series resistors), which changes with the step, against the
+   1 nA of a code 1 ramp, while the 127 nA of code 127 hide it. The capacitor DAC is now simulated from
+   Magic's extraction with the units of each slice merged into one cap_cmim
+   of their summed area and perimeter (``make cdac_merged``,
+   ``scripts/merge_mim.py``), which keeps the capacitance and each slice's
+   mismatch, and leaves 38 resistors. The code 1 width at tt and 70 C, cap as
+   set and halved (slow bench, schematic blocks, wells in from revision
+   1f59aaa):
+
+   ======================================  ===========  ===========  ========
+   Capacitor DAC view                      25 us cap    12.5 us cap  Change
+   ======================================  ===========  ===========  ========
+   Magic's extraction (revision 686abdf)   12.3186 ms   12.5415 ms   1.81 %
+   Merged slices (revision 1f59aaa)        12.4030 ms   12.4039 ms   0.007 %
+   Merged slices, gmin 1e-15 (094736d)     12.4470 ms   12.4479 ms   0.007 %
+   ======================================  ===========  ===========  ========
+
 Model
 -----
 
