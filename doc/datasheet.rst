@@ -138,7 +138,10 @@ ff_cold   12.4413 ms         12.4381 ms         -0.268 %          -0.319 %
 The ratio is slow-range code 1 against 127 times its own code 127 width, at
 70 C, from the slow bench (schematic blocks, merged extracted cdac, revision
 094736d, the columns without wells with the wells taken out of the
-netlists). ss_hot and ss_cold are the same corner at 70 C.
+netlists). ss_hot and ss_cold are the same corner at 70 C. The slow bench
+sets gmin to 1e-15 S, because ngspice places gmin across each of the well
+diode's four junctions, and at the default 1e-12 S that alone stands for 8 to
+13 pA a well whatever its size.
 
 Ramp leakage
 ------------
@@ -159,9 +162,10 @@ It does not cover:
   operating point shows. ``benches/blocks/cdac_leakage.sp`` lets the plates
   settle in a transient after RAMP steps from VSTART to each level. At code
   190 (bits 0 and 6 off), ff, 3.6 V and 70 C, they add -0.031 pA at RAMP
-  1.0 V and -0.078 pA at 1.85 V (merged extracted cdac, revision 094736d), against
-  20.2 pA for the row at ff_cold (leakage bench at 70 C, revision 094736d). At code 211 they add -0.054 pA at
-  1.85 V.
+  1.0 V and -0.078 pA at 1.85 V (merged extracted cdac, revision 094736d),
+  against 20.2 pA for the row at ff_cold (leakage bench at 70 C, same
+  revision), so they are under 0.4 % of it. At code 211 they add -0.054 pA
+  at 1.85 V.
 * MIM dielectric leakage, which the PDK does not model.
 * The current DAC wells, which load the source drains and not RAMP. They
   change the unit current and are part of the slow-range rows.
