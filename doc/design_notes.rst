@@ -597,6 +597,19 @@ Slow code 1 against the step cap
    Merged slices, gmin 1e-15 (094736d)     12.4470 ms   12.4479 ms   0.007 %
    ======================================  ===========  ===========  ========
 
+Model agreement after the wells
+   With the wells, the model bench at tt found 243.4 fF of fixed RAMP
+   capacitance against 177.6 fF without them, and its agreement went from
+   0.36 % to 0.74 % (model code 188 against 189; model bench, tt, revision
+   094736d with and without the wells). The fixed capacitance is taken from
+   the code 0 ramp, which crosses 1.0 to 1.5 V in 28 ns. At that speed the
+   cascode sources cannot hold X, and the drain junctions of the RAMP-side
+   cascodes, now loaded by the well junction on X, add to RAMP. In a 1 us
+   pulse X follows, and the trim bench's fit widths moved by only 0.1 %
+   (slow bench fit at capacitor code 165, tt). The row still holds against
+   its 2 %, and a fixed capacitance taken from a slower ramp would remove the
+   bias.
+
 Model
 -----
 
