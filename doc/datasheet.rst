@@ -398,14 +398,15 @@ Main bench, first pulse                1.07602 us       1.07602 us
 Trim, worst code error after trim      0.51431 %        0.51419 %
 Fast range, code 127                   10.301 ns        10.301 ns
 Slow range, code 127                   98.0099 us       98.0120 us
-Slow range, code 1                     12.319 ms        12.541 ms
+Slow range, code 1 (revision 094736d)  12.4470 ms       12.4479 ms
 =====================================  ===============  ===============
 
-Every width holds within 0.003 % except the slow range's code 1. Its width
-moved by 1.8 %, and with the cap at a quarter and an eighth it gave 12.424
-and 12.470 ms, so it scatters by about 1 % rather than converging (design
-notes, Slow code 1 against the step cap). Its ratio row has a limit of 8 %,
-and the scatter is listed as an open item.
+Every width holds within 0.007 %. The slow range's code 1 moved by 1.8 %
+with the cap halved until the capacitor DAC's MIM units were merged by slice
+in the simulated netlist (design notes, Current DAC wells and the slow-range
+residue). Its row is from ``signoff sim signoff/pulsegen.toml slow --corner tt
+--at step_scale=1,0.5`` at revision 094736d, and the other rows were not run
+again after that change.
 
 Capacitor DAC layout
 --------------------

@@ -536,7 +536,8 @@ Slow code 1 against the step cap
    12.5 us was 12.3189 and 12.5400 ms against 12.3186 and 12.5415 ms (tt,
    70 C, capacitor code 189, scratch runs on the sign-off deck of revision
    0887273), so the width follows the cap and not the tolerance. No cure was
-   found here, and the scatter is listed as an open item.
+   found here, and the scatter is listed as an open item. This is
+   superseded by Current DAC wells and the slow-range residue.
 
 Simulation cost over the CI budget
    The clean-clone CI run of revision c04afef took about 55 minutes on 8
@@ -587,7 +588,8 @@ Well diode of the current DAC unit
    ``ddnwpsub`` on one unit's X at ff, 70 C: 9.3 fF and 14 pA. The leakage
    is 1.4 % of a 1 nA unit, but the reference unit has the same well on the
    same X voltage, so the output units lose what their sources gain and the
-   error cancels to first order.
+   error cancels to first order. This is superseded by Current DAC wells and
+   the slow-range residue.
 
 Current DAC wells and the slow-range residue
 --------------------------------------------

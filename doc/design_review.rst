@@ -274,3 +274,21 @@ simulations of the changed unit and bias at the worst corners.
      - None: these are not product currents. It is recorded so that no run
        at such a current is trusted.
      - none
+
+Review of the signed-off design
+-------------------------------
+
+A reading of the design that met every binding row (every changed netlist,
+bench, script, the layout script, the model, the logic, the flow and the
+datasheet), with the benches named in each row run at the time, raised the
+cases below. Each row gives the fix and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
