@@ -31,6 +31,8 @@ module pulsegen #(
   real cap_fixed;                          // RAMP capacitance outside the cdac, F
   real cap_zero;                           // cdac at code 0, F
   real cap_bit [8];                        // added by each cdac bit, F
+  real cap_zero_resistance;                // series resistance of the cdac at code 0, ohm
+  real cap_bit_resistance [8];             // series resistance of each bit's added capacitance, ohm
   real start_charge;                       // charge the opening precharge switch puts on RAMP, C
   real precharge_resistance;               // closed precharge switch, ohm
   real trip_shift [RANGES];                // upper trip point less VSTOP, V
@@ -66,6 +68,8 @@ module pulsegen #(
         "cap_fixed":    cap_fixed = value;
         "cap_zero":     cap_zero = value;
         "cap_bit":      cap_bit[a] = value;
+        "cap_zero_resistance": cap_zero_resistance = value;
+        "cap_bit_resistance":  cap_bit_resistance[a] = value;
         "start_charge": start_charge = value;
         "precharge_resistance": precharge_resistance = value;
         "trip_shift":   trip_shift[a] = value;
@@ -127,6 +131,18 @@ module pulsegen #(
     return cap;
   endfunction
 
+  // Sum of R x C squared over the cdac branches; over the whole RAMP capacitance squared it is
+  // the series resistance that the ramp current sees
+  function automatic real series_rc2(input logic [7:0] code_c);
+    real sum;
+    sum = cap_zero_resistance * cap_zero * cap_zero;
+    for (int k = 0; k < 8; k++)
+      if (code_c[k]) sum += cap_bit_resistance[k] * cap_bit[k] * cap_bit[k];
+    return sum;
+  endfunction
+
+  // RAMP steps up by the current times that resistance when the precharge switch opens and
+  // stays that far ahead of the capacitors, so the charge stops short of the trip point by it
   function automatic real ramp_time(input int range, input logic [6:0] code_i,
                                     input logic [7:0] code_c, input real bias,
                                     input real v_start, input real v_stop);
@@ -135,6 +151,7 @@ module pulsegen #(
     v_low  = v_start + ramp_current(v_start, range, code_i, bias) * precharge_resistance
            + start_charge / cap;
     v_high = v_stop + trip_shift[range];
+    v_high -= ramp_current(v_high, range, code_i, bias) * series_rc2(code_c) / (cap * cap);
     step   = (v_high - v_low) / STEPS;
     time_s = 0;
     for (int n = 0; n < STEPS; n++) begin
@@ -161,9 +178,10 @@ module pulsegen #(
     load(path);
   end
 
-  // One pulse a rising edge of TRIG; an edge during a pulse is ignored
+  // One pulse a rising edge of TRIG; an edge during a pulse is ignored, and current code 0
+  // holds the latch reset as the circuit does
   logic running = 1'b0;
-  always @(posedge trig) if (!running) begin : pulse
+  always @(posedge trig) if (!running && idac != 7'd0) begin : pulse
     real ends;
     logic [1:0] chosen;
     running = 1'b1;

@@ -3,7 +3,8 @@
 module trim_search #(
   parameter int TARGET = 400,
   parameter int COUNT_BITS = 12,
-  parameter logic [1:0] QUIET_CYCLES = 2'd3
+  parameter logic [1:0] QUIET_CYCLES = 2'd3,
+  parameter int TIMEOUT_BITS = 14
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -11,7 +12,8 @@ module trim_search #(
   input  logic       pulse,
   output logic [7:0] cdac,
   output logic       busy,
-  output logic       done
+  output logic       done,
+  output logic       error
 );
 
   // Synchronise the pulse on each clock edge
@@ -38,15 +40,19 @@ module trim_search #(
   logic [COUNT_BITS-1:0] count_rise;
   logic [COUNT_BITS-1:0] count_fall;
   logic [COUNT_BITS-1:0] count_fall_held;
+  logic                  armed;
   logic                  measuring;
   logic                  clear;
 
-  assign measuring = (state == ARMED) || (state == HIGH) || (state == SETTLE);
+  assign armed     = state == ARMED;
+  assign measuring = armed || (state == HIGH) || (state == SETTLE);
 
+  // Hold the count at zero while armed and low, so that a runt seen on this edge alone
+  // does not add to the next pulse
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n)
       count_fall <= '0;
-    else if (clear)
+    else if (clear || (armed && !high_fall))
       count_fall <= '0;
     else if (measuring && high_fall && !(&count_fall))
       count_fall <= count_fall + 1'b1;
@@ -61,6 +67,7 @@ module trim_search #(
   logic [1:0]                        quiet;
   logic [COUNT_BITS:0]               total;
   logic                              keep;
+  logic [TIMEOUT_BITS-1:0]           waited;
 
   assign total = count_rise + count_fall_held;
   assign keep  = total <= (COUNT_BITS+1)'(TARGET);
@@ -71,72 +78,96 @@ module trim_search #(
       cdac       <= '0;
       trial      <= '0;
       quiet      <= '0;
+      waited     <= '0;
       count_rise <= '0;
       clear      <= 1'b1;
       busy       <= 1'b0;
       done       <= 1'b0;
+      error      <= 1'b0;
     end else begin
       clear <= 1'b0;
 
-      case (state)
-        IDLE:
-          if (start) begin
-            trial      <= 8'h80;
-            cdac       <= 8'h80;
-            quiet      <= '0;
-            count_rise <= '0;
-            clear      <= 1'b1;
-            busy       <= 1'b1;
-            done       <= 1'b0;
-            state      <= QUIET;
-          end
+      // Start or restart from any state
+      if (start) begin
+        trial      <= 8'h80;
+        cdac       <= 8'h80;
+        quiet      <= '0;
+        waited     <= '0;
+        count_rise <= '0;
+        clear      <= 1'b1;
+        busy       <= 1'b1;
+        done       <= 1'b0;
+        error      <= 1'b0;
+        state      <= QUIET;
+      end
 
-        // Let a pulse pass that began before the code changed
-        QUIET:
-          if (high_rise)
-            quiet <= '0;
-          else if (quiet == QUIET_CYCLES)
-            state <= ARMED;
-          else
-            quiet <= quiet + 1'b1;
+      // End a trial that sees no whole pulse, which a missing or stuck PULSE_LV would
+      // otherwise hold for ever
+      else if (state != IDLE && (&waited)) begin
+        quiet      <= '0;
+        waited     <= '0;
+        count_rise <= '0;
+        clear      <= 1'b1;
+        busy       <= 1'b0;
+        error      <= 1'b1;
+        state      <= IDLE;
+      end
 
-        ARMED:
-          if (high_rise) begin
-            count_rise <= count_rise + 1'b1;
-            state      <= HIGH;
-          end
+      else begin
+        if (state != IDLE) waited <= waited + 1'b1;
 
-        HIGH:
-          if (high_rise) begin
-            if (!(&count_rise)) count_rise <= count_rise + 1'b1;
-          end else begin
-            quiet <= '0;
-            state <= SETTLE;
-          end
+        case (state)
+          IDLE: ;
 
-        // Wait for the last falling-edge sample, then keep or drop the bit
-        SETTLE:
-          if (quiet != 2'd2)
-            quiet <= quiet + 1'b1;
-          else begin
-            quiet      <= '0;
-            count_rise <= '0;
-            clear      <= 1'b1;
-            if (trial[0]) begin
-              cdac  <= keep ? cdac : cdac & ~trial;
-              busy  <= 1'b0;
-              done  <= 1'b1;
-              state <= IDLE;
+          // Let a pulse pass that began before the code changed
+          QUIET:
+            if (high_rise)
+              quiet <= '0;
+            else if (quiet == QUIET_CYCLES)
+              state <= ARMED;
+            else
+              quiet <= quiet + 1'b1;
+
+          ARMED:
+            if (high_rise) begin
+              count_rise <= 1'b1;
+              state      <= HIGH;
+            end else
+              count_rise <= '0;
+
+          HIGH:
+            if (high_rise) begin
+              if (!(&count_rise)) count_rise <= count_rise + 1'b1;
             end else begin
-              cdac  <= (keep ? cdac : cdac & ~trial) | (trial >> 1);
-              trial <= trial >> 1;
-              state <= QUIET;
+              quiet <= '0;
+              state <= SETTLE;
             end
-          end
 
-        default:
-          state <= IDLE;
-      endcase
+          // Wait for the last falling-edge sample, then keep or drop the bit
+          SETTLE:
+            if (quiet != 2'd2)
+              quiet <= quiet + 1'b1;
+            else begin
+              quiet      <= '0;
+              waited     <= '0;
+              count_rise <= '0;
+              clear      <= 1'b1;
+              if (trial[0]) begin
+                cdac  <= keep ? cdac : cdac & ~trial;
+                busy  <= 1'b0;
+                done  <= 1'b1;
+                state <= IDLE;
+              end else begin
+                cdac  <= (keep ? cdac : cdac & ~trial) | (trial >> 1);
+                trial <= trial >> 1;
+                state <= QUIET;
+              end
+            end
+
+          default:
+            state <= IDLE;
+        endcase
+      end
     end
 
 endmodule

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Model bench: block benches, parameter fit, model in Icarus, one transistor run."""
+"""Model bench: block benches, parameter fit, model in Icarus, transistor runs."""
 
+import argparse
 import os
 import re
 import shutil
@@ -67,15 +68,13 @@ def model_sweep(run, params, ibias, mode, first, last, code):
     return fit.read_widths(result.stdout)
 
 
-def main():
-    run = Path(os.environ["SIGNOFF_DIR"])
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    prepare(run)
-
-    # block benches at this corner
+def fit_blocks(run, corner):
+    """Block benches at this corner and the parameter file fitted from them."""
     ngspice(run, "ramp_current.sp")
     grid, zero, bits = fit.read_currents(run)
-    cap_zero, cap_bits, r_precharge = fit.read_capacitances(ngspice(run, "cdac_bits.sp"))
+    cdac_log = ngspice(run, "cdac_bits.sp")
+    cap_zero, cap_bits, r_precharge = fit.read_capacitances(cdac_log)
+    resistances = fit.read_series_resistances(cdac_log, cap_zero, cap_bits)
     trip, comparator = fit.read_comparator(ngspice(run, "comparator.sp"))
     edges = fit.values(ngspice(run, "code_zero.sp"),
                        ["t_trig", "t_site_rise", "t_site_fall", "t_pre", "t_reset",
@@ -85,40 +84,80 @@ def main():
     def middle_127(level):
         return fit.current_at(level, grid, zero, bits, 1, 127)
 
-    fixed = fit.fit_code_zero(edges, middle_127, cap_zero, r_precharge)
+    series_zero = fit.series_rc2(cap_zero, cap_bits, resistances, 0)
+    fixed = fit.fit_code_zero(edges, middle_127, cap_zero, r_precharge, series_zero)
     params = run / "params.txt"
     params.write_text(fit.params_text(
-        grid, zero, bits, cap_zero, cap_bits, trip, comparator, fixed,
+        grid, zero, bits, cap_zero, cap_bits, resistances, trip, comparator, fixed,
         f"Model parameters at {corner}, fitted by scripts/model_fit.py from the model bench"))
     say(f"fixed RAMP capacitance {fixed['cap_fixed'] * 1e15:.1f} fF, "
         f"start charge {fixed['start_charge'] * 1e15:.1f} fC, "
         f"precharge switch {r_precharge:.1f} ohm, "
         f"middle trip shift {trip[1] * 1e3:.2f} mV")
+    say("cdac series resistance " + ", ".join(
+        [f"code 0 {resistances[0]:.1f}"] +
+        [f"bit {k} {r:.1f}" for k, r in enumerate(resistances[1])]) + " ohm")
+    return params
 
-    # model: trim code, width at the trim, INL over the middle range
+
+def write_plants(run, params):
+    """The fitted plant and its spreads, for the trim search's testbench."""
+    text = params.read_text()
+    plants = [params]
+    for name, cap_scale, delay_scale in fit.PLANT_SPREADS:
+        plant = run / f"plant_{name}.txt"
+        plant.write_text(fit.spread_params(text, cap_scale, delay_scale))
+        say(f"plant {name}: cdac capacitances x {cap_scale}, delays x {delay_scale}, {plant}")
+        plants.append(plant)
+    (run / "plants.txt").write_text("".join(f"{plant}\n" for plant in plants))
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--plants", action="store_true",
+                        help="fit the model, write the trim search's plants and stop")
+    args = parser.parse_args(argv)
+    run = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    prepare(run)
+    params = fit_blocks(run, corner)
+    if args.plants:
+        write_plants(run, params)
+        return
+
+    # model: trim code, widths at the trim, INL over the middle range
     trim = model_sweep(run, params, 100e-9, "cdac", 1, 255, 127)
     code = fit.best_code({c: w for (_, c), w in trim.items()})
     model_width = trim[(127, code)]
     say(f"model trims to cdac {code}: code 127 width {model_width * 1e6:.5f} us")
     middle = model_sweep(run, params, 100e-9, "idac", 1, 127, code)
     inl = fit.inl_lsb({i: w for (i, _), w in middle.items()})
+    fast = model_sweep(run, params, 10e-6, "idac", 127, 127, code)
+    model_fast = fast[(127, code)]
+    say(f"model fast range code 127: {model_fast * 1e9:.4f} ns")
 
     # transistors at the same codes
     (run / "model_code.ctl").write_text(f".control\nset model_code = {code}\n.endc\n")
-    transistor_width = fit.values(ngspice(run, "transistor.sp"),
-                                  ["transistor_width"])["transistor_width"]
+    found = fit.values(ngspice(run, "transistor.sp"),
+                       ["transistor_width", "fast_transistor_width"])
+    transistor_width = found["transistor_width"]
+    transistor_fast = found["fast_transistor_width"]
     agreement = fit.agreement_pct(model_width, transistor_width)
+    fast_agreement = fit.agreement_pct(model_fast, transistor_fast)
 
     say(f"model_code = {code}")
     say(f"model_width_us = {model_width * 1e6:.6g}")
     say(f"transistor_width_us = {transistor_width * 1e6:.6g}")
     say(f"agreement_pct = {agreement:.4g}")
+    say(f"model_fast_width_ns = {model_fast * 1e9:.6g}")
+    say(f"transistor_fast_width_ns = {transistor_fast * 1e9:.6g}")
+    say(f"fast_agreement_pct = {fast_agreement:.4g}")
     say(f"inl_lsb = {inl:.4g}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (fit.FitError, KeyError, OSError, subprocess.CalledProcessError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

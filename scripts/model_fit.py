@@ -68,7 +68,8 @@ def read_capacitances(text):
     found = values(text, ["c_zero", "r_precharge"])
     zero = found["c_zero"]
     bits = {}
-    for k, cap in re.findall(rf"^bit (\d) capacitance ({NUMBER})\s*$", text, re.M):
+    for k, cap in re.findall(
+            rf"^bit (\d) capacitance ({NUMBER})(?: resistance {NUMBER})?\s*$", text, re.M):
         bits[int(k)] = float(cap) - zero
     if sorted(bits) != list(range(8)):
         raise FitError("cdac bench: not every bit has a capacitance")
@@ -77,6 +78,42 @@ def read_capacitances(text):
     if found["r_precharge"] <= 0:
         raise FitError("cdac bench: precharge resistance not positive")
     return zero, [bits[k] for k in range(8)], found["r_precharge"]
+
+
+def read_series_resistances(text, cap_zero, cap_bits):
+    """Series resistance of the cdac at code 0 and of each bit's added capacitance.
+
+    The real part of the cdac's impedance is the sum of R x C squared over its branches,
+    divided by the whole capacitance squared, so each bit adds its own R x C squared.
+    """
+    zero = values(text, ["r_zero"])["r_zero"]
+    measured = {}
+    for k, cap, resistance in re.findall(
+            rf"^bit (\d) capacitance ({NUMBER}) resistance ({NUMBER})\s*$", text, re.M):
+        measured[int(k)] = (float(cap), float(resistance))
+    if sorted(measured) != list(range(8)):
+        raise FitError("cdac bench: not every bit has a series resistance")
+    if zero < 0:
+        raise FitError("cdac bench: negative series resistance at code 0")
+    base = zero * cap_zero ** 2
+    bits = []
+    for k in range(8):
+        cap, resistance = measured[k]
+        added = resistance * cap ** 2 - base
+        if added < 0:
+            raise FitError(f"cdac bench: bit {k} lowers the series R x C squared")
+        bits.append(added / cap_bits[k] ** 2)
+    return zero, bits
+
+
+def series_rc2(cap_zero, cap_bits, resistances, code):
+    """Sum of R x C squared over the cdac branches at one capacitor code."""
+    zero, bits = resistances
+    total = zero * cap_zero ** 2
+    for k in range(8):
+        if code >> k & 1:
+            total += bits[k] * cap_bits[k] ** 2
+    return total
 
 
 def read_comparator(text, first_slopes=(1e6, 1e4, 1e2)):
@@ -129,8 +166,12 @@ def inverse_current_integral(low, high, current, steps=400):
     return total
 
 
-def fit_code_zero(edges, current, cap_zero, r_precharge=0.0, low=1.0, high=1.5, vstart=0.8):
-    """Fixed RAMP capacitance, charge put on RAMP at the start, delays: code 0 transient."""
+def fit_code_zero(edges, current, cap_zero, r_precharge=0.0, series_zero=0.0,
+                  low=1.0, high=1.5, vstart=0.8):
+    """Fixed RAMP capacitance, charge put on RAMP at the start, delays: code 0 transient.
+
+    series_zero is the cdac's R x C squared at code 0, by which RAMP leads its capacitors.
+    """
     span = edges["t_ramp_high"] - edges["t_ramp_low"]
     if span <= 0:
         raise FitError("code 0 ramp: crossings out of order")
@@ -148,9 +189,10 @@ def fit_code_zero(edges, current, cap_zero, r_precharge=0.0, low=1.0, high=1.5, 
         else:
             top = middle
     start = 0.5 * (bottom + top)
+    lead = current(start) * series_zero / cap_total ** 2
     return {
         "cap_fixed": cap_total - cap_zero,
-        "start_charge": (start - vstart - current(vstart) * r_precharge) * cap_total,
+        "start_charge": (start - lead - vstart - current(vstart) * r_precharge) * cap_total,
         "precharge_resistance": r_precharge,
         "set_site": edges["t_site_rise"] - edges["t_trig"],
         "set_ramp": edges["t_pre"] - edges["t_trig"],
@@ -160,7 +202,8 @@ def fit_code_zero(edges, current, cap_zero, r_precharge=0.0, low=1.0, high=1.5, 
     }
 
 
-def params_text(grid, zero, bits, cap_zero, cap_bits, trip, comparator, fixed, title):
+def params_text(grid, zero, bits, cap_zero, cap_bits, resistances, trip, comparator, fixed,
+                title):
     """Parameter file of the model, one 'key a b c value' a line."""
     lines = [f"# {title}"]
     for j, level in enumerate(grid):
@@ -176,6 +219,9 @@ def params_text(grid, zero, bits, cap_zero, cap_bits, trip, comparator, fixed, t
     lines.append(f"cap_zero 0 0 0 {cap_zero:.9e}")
     for k, cap in enumerate(cap_bits):
         lines.append(f"cap_bit {k} 0 0 {cap:.9e}")
+    lines.append(f"cap_zero_resistance 0 0 0 {resistances[0]:.9e}")
+    for k, resistance in enumerate(resistances[1]):
+        lines.append(f"cap_bit_resistance {k} 0 0 {resistance:.9e}")
     lines.append(f"start_charge 0 0 0 {fixed['start_charge']:.9e}")
     lines.append(f"precharge_resistance 0 0 0 {fixed['precharge_resistance']:.9e}")
     for index in range(3):
@@ -185,6 +231,35 @@ def params_text(grid, zero, bits, cap_zero, cap_bits, trip, comparator, fixed, t
             lines.append(f"comp_excess {index} {j} 0 {excess:.9e}")
     for key in ("set_site", "set_ramp", "reset_site", "set_lv", "reset_lv"):
         lines.append(f"{key} 0 0 0 {fixed[key]:.9e}")
+    return "\n".join(lines) + "\n"
+
+
+# Spread plants of the trim search's testbench: cdac capacitance and MOS scales. The MIM
+# corners move the cdac by about 10 % and the MOS corners the delays and switches by 0.76 to
+# 1.47 times typical, which put the model's trimmed code between 171 and 211 in the model
+# records; these spreads go past both ends.
+PLANT_SPREADS = [("slow", 1.13, 1.5), ("fast", 0.87, 0.7)]
+CAP_KEYS = {"cap_zero", "cap_bit"}
+DELAY_KEYS = {"set_site", "set_ramp", "reset_site", "set_lv", "reset_lv", "comp_excess",
+              "precharge_resistance", "cap_zero_resistance", "cap_bit_resistance"}
+
+
+def spread_params(text, cap_scale, delay_scale):
+    """Parameter file with the cdac capacitances and the delays scaled."""
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("#"):
+            lines.append(line)
+            continue
+        fields = line.split()
+        if len(fields) != 5:
+            raise FitError(f"parameter file: unreadable line '{line}'")
+        value = float(fields[4])
+        if fields[0] in CAP_KEYS:
+            value *= cap_scale
+        elif fields[0] in DELAY_KEYS:
+            value *= delay_scale
+        lines.append(" ".join(fields[:4] + [f"{value:.9e}"]))
     return "\n".join(lines) + "\n"
 
 

@@ -14,6 +14,7 @@ module reset_test;
   logic [7:0] cdac;
   logic       busy;
   logic       done;
+  logic       error;
 
   trim_search dut (
     .clk(clk),
@@ -22,7 +23,8 @@ module reset_test;
     .pulse(pulse),
     .cdac(cdac),
     .busy(busy),
-    .done(done)
+    .done(done),
+    .error(error)
   );
 
   // Clock on a fixed 2.5 ns grid, toggled only while running
@@ -49,15 +51,15 @@ module reset_test;
   logic watch = 1'b0;
 
   task automatic check_outputs();
-    logic [9:0] outputs;
+    logic [10:0] outputs;
     int count;
-    outputs = {cdac, busy, done};
+    outputs = {cdac, busy, done, error};
     count = 0;
-    for (int i = 0; i < 10; i++)
+    for (int i = 0; i < 11; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count++;
     if (count > 0)
-      $display("  %0.1f ns: %0d unknown output bits (cdac %b, busy %b, done %b)",
-               $realtime, count, cdac, busy, done);
+      $display("  %0.1f ns: %0d unknown output bits (cdac %b, busy %b, done %b, error %b)",
+               $realtime, count, cdac, busy, done, error);
     unknown_bits += count;
     phase_unknown += count;
     checks++;
@@ -183,7 +185,7 @@ module reset_test;
     end_phase();
 
     watch = 1'b0;
-    $display("%0d checks of 10 output bits", checks);
+    $display("%0d checks of 11 output bits", checks);
     if (checks == 0) $fatal(1, "no output was checked");
     $display("unknown_outputs = %0d", unknown_bits);
     $finish(0);

@@ -2,18 +2,28 @@
 # Trim search testbench run
 set -euo pipefail
 
-# Choose the plant files, which arguments can replace
-plants=(model/params/tt.txt model/params/ss_hot.txt model/params/ss_cold.txt model/params/ff_cold.txt)
-if [ $# -gt 0 ]; then plants=("$@"); fi
-
 out=${SIGNOFF_DIR:-build/logic}
 log=$out/trim_search_tb.log
 mkdir -p "$out"
 
-# Check the tools and the plant files
-for tool in iverilog vvp; do
+# Check the tools
+for tool in iverilog vvp ngspice python3; do
   command -v "$tool" > /dev/null || { echo "run_logic: $tool is not installed"; exit 1; }
 done
+
+# Fit the typical plant from the block benches and write its spreads, unless plant files are
+# given as arguments for a run by hand
+if [ $# -gt 0 ]; then
+  plants=("$@")
+else
+  if [ -z "${SIGNOFF_HEADER:-}" ] || [ -z "${SIGNOFF_NETLIST:-}" ]; then
+    echo "run_logic: no plant files given and no SIGNOFF_HEADER and SIGNOFF_NETLIST to fit one"
+    exit 1
+  fi
+  echo "run_logic: fitting the plant at ${SIGNOFF_CORNER:-its corner} in $out"
+  SIGNOFF_DIR=$out python3 scripts/model_bench.py --plants
+  mapfile -t plants < "$out/plants.txt"
+fi
 for file in "${plants[@]}"; do
   [ -s "$file" ] || { echo "run_logic: plant file $file is missing"; exit 1; }
 done

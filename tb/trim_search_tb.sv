@@ -11,6 +11,8 @@ module trim_search_tb;
   localparam real GOAL = 1.0e-6;
   localparam real HALF_PERIOD = 2.5;
   localparam int TARGET = 400;
+  localparam int TIMEOUT_BITS = 14;
+  localparam real TIMEOUT_NS = (1 << TIMEOUT_BITS) * 2 * HALF_PERIOD;
   localparam int PERIOD_LIMIT = 40;
   localparam real GOLDEN = 0.6180339887498949;
 
@@ -22,7 +24,10 @@ module trim_search_tb;
   logic [7:0] cdac;
   logic busy;
   logic done;
+  logic error;
   logic pulse_lv;
+  logic pulse_in;
+  logic [6:0] idac_code = IDAC;
   logic [3:0] site;
   real vdd = 3.3;
   real vddl = 1.2;
@@ -32,14 +37,20 @@ module trim_search_tb;
 
   always #(HALF_PERIOD) clk = ~clk;
 
+  // PULSE_LV, or pulses made here in its place
+  bit   made_on = 1'b0;
+  logic made = 1'b0;
+
+  assign pulse_in = made_on ? made : pulse_lv;
+
   pulsegen plant (
     .vdd(vdd), .vddl(vddl), .trig(trig), .ibias(ibias), .vstart(vstart), .vstop(vstop),
-    .idac(IDAC), .cdac(cdac), .sel(2'd0), .site(site), .pulse_lv(pulse_lv)
+    .idac(idac_code), .cdac(cdac), .sel(2'd0), .site(site), .pulse_lv(pulse_lv)
   );
 
-  trim_search #(.TARGET(TARGET)) dut (
-    .clk(clk), .rst_n(rst_n), .start(start), .pulse(pulse_lv),
-    .cdac(cdac), .busy(busy), .done(done)
+  trim_search #(.TARGET(TARGET), .TIMEOUT_BITS(TIMEOUT_BITS)) dut (
+    .clk(clk), .rst_n(rst_n), .start(start), .pulse(pulse_in),
+    .cdac(cdac), .busy(busy), .done(done), .error(error)
   );
 
   // Read the plant files
@@ -74,7 +85,10 @@ module trim_search_tb;
   endtask
 
   // Make the triggers
+  localparam real LOCKED = 2000.0;
+  localparam real OFFSET = 2003.7;
   real trig_period;
+  int  restart_trigger = 0;
   real trig_first;
   bit  trig_scatter;
   int  trig_edges;
@@ -104,12 +118,12 @@ module trim_search_tb;
 
   always @(posedge trig) trig_time = $realtime;
 
-  always @(posedge pulse_lv) begin
+  always @(posedge pulse_in) begin
     pending_trig = trig_time;
     pending_rise = $realtime;
   end
 
-  always @(negedge pulse_lv) begin
+  always @(negedge pulse_in) begin
     used_trig = pending_trig;
     used_width = $realtime - pending_rise;
     pulse_seen = 1'b1;
@@ -122,8 +136,12 @@ module trim_search_tb;
   logic [7:0] code_before;
   logic busy_before;
   logic done_before;
+  logic error_before;
+  logic start_before;
   logic pulse_before;
   realtime edge_time;
+  bit timeout_expected = 1'b0;
+  int timeouts = 0;
 
   task automatic check_decision(input logic [7:0] old_code, input logic [7:0] new_code,
                                 input bit last);
@@ -158,15 +176,26 @@ module trim_search_tb;
     code_before = cdac;
     busy_before = busy;
     done_before = done;
-    pulse_before = pulse_lv;
+    error_before = error;
+    start_before = start;
+    pulse_before = pulse_in;
     #1;
 
-    // Check that start loads code 128
-    if (busy && !busy_before) begin
-      if (cdac !== 8'h80 || done !== 1'b0) fail($sformatf("start gave code %0d, done %b", cdac, done));
+    // Check that start loads code 128 from any state
+    if (start_before === 1'b1) begin
+      if (cdac !== 8'h80 || busy !== 1'b1 || done !== 1'b0 || error !== 1'b0)
+        fail($sformatf("start gave code %0d, busy %b, done %b, error %b", cdac, busy, done, error));
       trial = 8'h80;
       code_time = edge_time;
       pulse_seen = 1'b0;
+    end else if (busy_before && error === 1'b1) begin
+
+      // Check a time-out: only where no whole pulse came, one time-out after the last change
+      timeouts++;
+      if (!timeout_expected) fail($sformatf("time-out at trial bit %0d", trial));
+      if (edge_time - code_time < TIMEOUT_NS - 2 * HALF_PERIOD || edge_time - code_time > TIMEOUT_NS + 2 * HALF_PERIOD)
+        fail($sformatf("time-out %0.1f ns after the last code change", edge_time - code_time));
+      if (cdac !== code_before) fail($sformatf("code changed from %0d to %0d at the time-out", code_before, cdac));
     end else if (busy_before && (cdac !== code_before || done !== done_before || busy !== 1'b1)) begin
       if (pulse_before) fail($sformatf("code changed from %0d to %0d during a pulse", code_before, cdac));
       if (trial == 8'h00)
@@ -185,10 +214,14 @@ module trim_search_tb;
     // Check the handshake
     if (busy !== 1'b0 && busy !== 1'b1) fail("busy unknown");
     if (done !== 1'b0 && done !== 1'b1) fail("done unknown");
-    if (busy && done) fail("busy and done both asserted");
-    if (busy_before && !busy && !done) fail("busy fell without done");
+    if (error !== 1'b0 && error !== 1'b1) fail("error unknown");
+    if (busy && (done || error)) fail("busy asserted with done or error");
+    if (done && error) fail("done and error both asserted");
+    if (busy_before && !busy && !done && !error) fail("busy fell without done or error");
     if (done && !done_before && !(busy_before && !busy)) fail("done rose without busy falling");
-    if (done_before && !done && !busy) fail("done fell without a start");
+    if (error && !error_before && !(busy_before && !busy)) fail("error rose without busy falling");
+    if ((done_before && !done || error_before && !error) && !start_before)
+      fail("done or error fell without a start");
   end
 
   // Set up the plant
@@ -264,6 +297,15 @@ module trim_search_tb;
     return best;
   endfunction
 
+  // Wait for the end of a pulse, at most one time-out, so that a stuck plant fails the case
+  task automatic wait_pulse_low();
+    fork
+      wait (pulse_in !== 1'b1);
+      #(TIMEOUT_NS) fail("PULSE_LV stuck high");
+    join_any
+    disable fork;
+  endtask
+
   // Run one search on one plant. The trigger phase is taken after a rising clock edge, and a
   // negative phase places the PULSE_LV rising edge that far after a rising clock edge instead.
   task automatic run_case(input string name, input int plant_index, input real period,
@@ -272,8 +314,9 @@ module trim_search_tb;
                           input real start_delay, input bit reset_first);
     int best;
     int found;
-    int error;
+    int distance;
     int periods;
+    bit restarted;
     realtime grid;
     string key;
 
@@ -284,7 +327,7 @@ module trim_search_tb;
       $fatal(1, "trim_search_tb: %0s needs plant file %0d", name, plant_index);
 
     // Reset if asked
-    wait (!pulse_lv);
+    wait_pulse_low();
     if (reset_first) begin
       @(negedge clk);
       watching = 1'b0;
@@ -292,8 +335,8 @@ module trim_search_tb;
       repeat (3) @(negedge clk);
       rst_n = 1'b1;
       @(negedge clk);
-      if (busy !== 1'b0 || done !== 1'b0 || cdac !== 8'h00)
-        fail($sformatf("busy %b, done %b, code %0d after reset", busy, done, cdac));
+      if (busy !== 1'b0 || done !== 1'b0 || error !== 1'b0 || cdac !== 8'h00)
+        fail($sformatf("busy %b, done %b, error %b, code %0d after reset", busy, done, error, cdac));
       watching = 1'b1;
     end
 
@@ -320,6 +363,7 @@ module trim_search_tb;
     trig_edges = 0;
     found = -1;
     periods = 0;
+    restarted = 1'b0;
     fork
       run_triggers();
       begin
@@ -329,12 +373,23 @@ module trim_search_tb;
         #1 start = 1'b0;
         trig_edges = 0;
         if (busy !== 1'b1 || done !== 1'b0) fail($sformatf("start gave busy %b, done %b", busy, done));
-        while (done !== 1'b1 && trig_edges <= PERIOD_LIMIT) @(posedge clk);
+        while (done !== 1'b1 && trig_edges <= PERIOD_LIMIT) begin
+          @(posedge clk);
+
+          // Start again in the middle of a pulse if asked
+          if (restart_trigger > 0 && !restarted && trig_edges == restart_trigger && pulse_in === 1'b1) begin
+            #100 start = 1'b1;
+            @(posedge clk);
+            #1 start = 1'b0;
+            restarted = 1'b1;
+            trig_edges = 0;
+          end
+        end
         periods = trig_edges;
         if (done === 1'b1) begin
           found = cdac;
           repeat (2) @(posedge trig);
-          @(negedge pulse_lv);
+          #100 wait_pulse_low();
           if (cdac !== found || done !== 1'b1) fail($sformatf("code %0d, done %b after the search", cdac, done));
         end else
           fail($sformatf("no done within %0d trigger periods", PERIOD_LIMIT));
@@ -344,29 +399,136 @@ module trim_search_tb;
     trig = 1'b0;
 
     // Score the case
-    if (found < 0) error = 255;
-    else error = found > best ? found - best : best - found;
-    if (error > 1) fail($sformatf("code %0d is %0d codes from the best", found, error));
-    if (error > worst_error) worst_error = error;
+    if (restart_trigger > 0 && !restarted) fail("no pulse to restart in");
+    if (found < 0) distance = 255;
+    else distance = found > best ? found - best : best - found;
+    if (distance > 1) fail($sformatf("code %0d is %0d codes from the best", found, distance));
+    if (distance > worst_error) worst_error = distance;
     if (case_failures > 0) misses = {misses, " ", name};
     $display("case %0s: found %0d (%0.3f ns) best %0d (%0.3f ns) error %0d, %0d triggers, %0s",
              name, found, found < 0 ? 0.0 : widths[found] * 1e9, best, widths[best] * 1e9,
-             error, periods, case_failures > 0 ? "miss" : "pass");
+             distance, periods, case_failures > 0 ? "miss" : "pass");
   endtask
 
-  // Run every case
-  localparam real LOCKED = 2000.0;
-  localparam real OFFSET = 2003.7;
+  // Start a search that sees no whole pulse: PULSE_LV stuck high from the first trial, or no
+  // pulse because the current code is 0 or TRIG has stopped. It must end in one time-out with
+  // the error output, and a second start must be obeyed.
+  int lv_rises = 0;
 
+  always @(posedge pulse_lv) lv_rises++;
+
+  task automatic run_timeout_case(input string name, input string how);
+    int rises;
+    realtime started;
+    realtime ended;
+
+    case_name = name;
+    case_failures = 0;
+    cases++;
+    wait_pulse_low();
+    made = 1'b0;
+    made_on = (how == "stuck");
+    if (how == "idac0") idac_code = 7'd0;
+    timeout_expected = 1'b1;
+    trig_first = 5.0 * $ceil(($realtime + 100.0) / 5.0) + HALF_PERIOD + 1.3;
+    trig_period = LOCKED;
+    trig_scatter = 1'b0;
+    trig_edges = 0;
+    rises = lv_rises;
+    if (how != "trig_stopped")
+      fork
+        run_triggers();
+      join_none
+    #400 @(negedge clk) start = 1'b1;
+    @(posedge clk);
+    started = $realtime;
+    #1 start = 1'b0;
+    if (how == "stuck") #200 made = 1'b1;
+    while (busy === 1'b1 && $realtime - started < 1.5 * TIMEOUT_NS) @(posedge clk);
+    #1 ended = $realtime - started;
+    if (busy !== 1'b0 || error !== 1'b1 || done !== 1'b0)
+      fail($sformatf("busy %b, error %b, done %b %0.1f ns after the start", busy, error, done,
+                     $realtime - started));
+    if (how == "idac0" && lv_rises != rises)
+      fail($sformatf("%0d pulses at current code 0", lv_rises - rises));
+
+    // Start again, still with no pulse
+    #100 @(negedge clk) start = 1'b1;
+    @(posedge clk);
+    #1 start = 1'b0;
+    if (busy !== 1'b1 || error !== 1'b0)
+      fail($sformatf("start after the time-out gave busy %b, error %b", busy, error));
+    repeat (20) @(posedge clk);
+    disable fork;
+    trig = 1'b0;
+    made_on = 1'b0;
+    made = 1'b0;
+    idac_code = IDAC;
+    timeout_expected = 1'b0;
+    if (case_failures > 0) misses = {misses, " ", name};
+    $display("case %0s: busy fell %0.3f us after the start, %0s", name, ended * 1e-3,
+             case_failures > 0 ? "miss" : "pass");
+  endtask
+
+  // Give every trial a 1 ns runt across a falling clock edge, seen by that synchroniser
+  // alone, and then a pulse of exactly TARGET half periods. Every bit must be kept.
+  task automatic run_runt_case(input string name);
+    logic [7:0] code_then;
+    int found;
+
+    case_name = name;
+    case_failures = 0;
+    cases++;
+    wait_pulse_low();
+    made = 1'b0;
+    made_on = 1'b1;
+    @(negedge clk) start = 1'b1;
+    @(posedge clk);
+    #1 start = 1'b0;
+    for (int b = 0; b < 8 && case_failures == 0; b++) begin
+      code_then = cdac;
+      repeat (10) @(posedge clk);
+      #(HALF_PERIOD - 0.5) trig_time = $realtime;
+      made = 1'b1;
+      #1 made = 1'b0;
+      repeat (8) @(posedge clk);
+      #1.3 trig_time = $realtime;
+      made = 1'b1;
+      #(TARGET * HALF_PERIOD) made = 1'b0;
+      fork
+        wait (cdac !== code_then || done === 1'b1);
+        #200 fail($sformatf("no decision on trial bit %0d", 8'h80 >> b));
+      join_any
+      disable fork;
+    end
+    found = done === 1'b1 ? cdac : -1;
+    if (found != 255) fail($sformatf("code %0d after pulses of exactly %0d half periods", found, TARGET));
+    if (found >= 0 && 255 - found > worst_error) worst_error = 255 - found;
+    if (found < 0) worst_error = 255;
+    made_on = 1'b0;
+    if (case_failures > 0) misses = {misses, " ", name};
+    $display("case %0s: found %0d, best 255, %0s", name, found, case_failures > 0 ? "miss" : "pass");
+  endtask
+
+
+  // End a run that would otherwise not finish
+  localparam real RUN_LIMIT_NS = 5.0e6;
+
+  initial begin
+    #(RUN_LIMIT_NS);
+    $fatal(1, "trim_search_tb: still running after %0.1f ms", RUN_LIMIT_NS * 1e-6);
+  end
+
+  // Run every case
   initial begin
     int last;
     read_plants();
     #20 rst_n = 1'b1;
     @(posedge clk);
     #1;
-    if (busy !== 1'b0 || done !== 1'b0) begin
+    if (busy !== 1'b0 || done !== 1'b0 || error !== 1'b0) begin
       case_name = "reset";
-      fail($sformatf("busy %b, done %b after reset", busy, done));
+      fail($sformatf("busy %b, done %b, error %b after reset", busy, done, error));
     end
     watching = 1'b1;
 
@@ -403,6 +565,21 @@ module trim_search_tb;
     // Repeat that from a long pulse. This needs the high code that top_255 leaves behind.
     run_case("top_255",                          0,    LOCKED,  1.3,  0,  0.0,    0,  1.0,  255, -1.0,  400.0, 0);
     run_case("start_at_trigger_long",            0,    LOCKED,  4.0,  0,  0.0,    0,  1.0,  160,  0.0,    0.5, 0);
+
+    // Start again during the pulse of the fourth trial
+    restart_trigger = 7;
+    run_case("restart_in_pulse",                 0,    OFFSET,  0.35, 0,  0.0,    0,  1.0,   -1,  0.0,  400.0, 0);
+    restart_trigger = 0;
+
+    // Search with no whole pulse, then run a normal search on the same plant
+    run_timeout_case("stuck_high", "stuck");
+    run_case("after_stuck_high",                 0,    LOCKED,  1.3,  0,  0.0,    0,  1.0,   -1,  0.0,  400.0, 0);
+    run_timeout_case("current_code_0", "idac0");
+    run_case("after_current_code_0",             0,    LOCKED,  1.3,  0,  0.0,    0,  1.0,   -1,  0.0,  400.0, 0);
+    run_timeout_case("trig_stopped", "trig_stopped");
+
+    // Runts on the falling-edge synchroniser alone
+    run_runt_case("falling_edge_runts");
 
     // Print the figures
     if (misses == "") misses = " none";

@@ -1,5 +1,6 @@
 """Tests of the model parameter fit and the model bench's figures."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -114,6 +115,109 @@ def test_capacitances_are_each_bit_less_code_zero():
         fit.read_capacitances(text.replace("bit 3", "bat 3"))
 
 
+def cdac_log(resistance_zero, resistances, cap_zero=4.75e-13):
+    """cdac bench log of branches in parallel: code 0, and code 0 with each bit."""
+    caps = [62.5e-15 * 2 ** k for k in range(8)]
+    lines = [f"c_zero = {cap_zero:.6e}", f"r_zero = {resistance_zero:.6e}", "r_precharge = 58.0"]
+    for k in range(8):
+        total = cap_zero + caps[k]
+        series = (resistance_zero * cap_zero ** 2 + resistances[k] * caps[k] ** 2) / total ** 2
+        lines.append(f"bit {k} capacitance {total:.6e} resistance {series:.6e}")
+    return "\n".join(lines) + "\n", caps
+
+
+def test_series_resistance_of_each_bit_from_parallel_branches():
+    print("reading the series resistance of eight known branches")
+    resistances = [4400.0 / 2 ** k for k in range(8)]
+    text, caps = cdac_log(2.0, resistances)
+    zero, bits, _ = fit.read_capacitances(text)
+    r_zero, r_bits = fit.read_series_resistances(text, zero, bits)
+    assert r_zero == pytest.approx(2.0)
+    assert r_bits == pytest.approx(resistances, rel=1e-4)
+
+    # code 189: R x C squared over C squared is the series resistance of the whole
+    code = 189
+    series = fit.series_rc2(zero, bits, (r_zero, r_bits), code)
+    cap = zero + sum(bits[k] for k in range(8) if code >> k & 1)
+    expected = (2.0 * zero ** 2 + sum(resistances[k] * caps[k] ** 2
+                                      for k in range(8) if code >> k & 1)) / cap ** 2
+    assert series / cap ** 2 == pytest.approx(expected, rel=1e-4)
+
+    # swapped resistances of two bits read back swapped
+    swapped = resistances[:]
+    swapped[6], swapped[7] = swapped[7], swapped[6]
+    text, _ = cdac_log(2.0, swapped)
+    assert fit.read_series_resistances(text, zero, bits)[1][7] == pytest.approx(resistances[6],
+                                                                               rel=1e-4)
+
+
+def test_series_resistance_missing_or_falling_fails():
+    text, _ = cdac_log(2.0, [100.0] * 8)
+    zero, bits, _ = fit.read_capacitances(text)
+    with pytest.raises(fit.FitError):
+        fit.read_series_resistances(text.replace(" resistance", "", 1), zero, bits)
+    with pytest.raises(fit.FitError):
+        fit.read_series_resistances(text.replace("r_zero", "r_nought"), zero, bits)
+    falling = re.sub(r"^(bit 3 capacitance \S+) resistance \S+$", r"\1 resistance 0.0", text,
+                     flags=re.M)
+    assert falling != text
+    with pytest.raises(fit.FitError):
+        fit.read_series_resistances(falling, zero, bits)
+
+
+def test_code_zero_start_less_the_series_lead():
+    print("fitting a ramp that leads its capacitors")
+    current = 12.7e-6
+    cap_total = 0.65e-12
+    start = 0.72
+    series = 100.0 * cap_total ** 2
+    lead = current * 100.0
+    edges = {
+        "t_trig": 100e-9, "t_site_rise": 101.07e-9, "t_pre": 101e-9,
+        "t_ramp_low": 101e-9 + cap_total * (1.0 - start - lead) / current,
+        "t_ramp_high": 101e-9 + cap_total * (1.5 - start - lead) / current,
+        "t_reset": 160e-9, "t_site_fall": 160.73e-9,
+        "t_lv_rise": 101.18e-9, "t_lv_fall": 160.85e-9,
+    }
+    fixed = fit.fit_code_zero(edges, lambda level: current, 0.475e-12, 0.0, series)
+    assert fixed["start_charge"] == pytest.approx((start - 0.8) * cap_total, rel=1e-3)
+    plain = fit.fit_code_zero(edges, lambda level: current, 0.475e-12)
+    assert plain["start_charge"] == pytest.approx((start + lead - 0.8) * cap_total, rel=1e-3)
+
+
+PARAMS = """# test plant
+cap_fixed 0 0 0 1.8e-13
+cap_zero 0 0 0 4.75e-13
+cap_bit 7 0 0 8.0e-12
+cap_bit_resistance 7 0 0 30.0
+set_lv 0 0 0 1.2e-09
+comp_excess 1 2 0 -2.0e-09
+trip_shift 1 0 0 0.015
+"""
+
+
+def test_spread_scales_cdac_and_delays_only():
+    print("spreading a known plant")
+    text = fit.spread_params(PARAMS, 1.13, 0.7)
+    found = {(line.split()[0], line.split()[1]): float(line.split()[4])
+             for line in text.splitlines() if not line.startswith("#")}
+    assert found[("cap_fixed", "0")] == pytest.approx(1.8e-13)
+    assert found[("cap_zero", "0")] == pytest.approx(4.75e-13 * 1.13)
+    assert found[("cap_bit", "7")] == pytest.approx(8.0e-12 * 1.13)
+    assert found[("cap_bit_resistance", "7")] == pytest.approx(30.0 * 0.7)
+    assert found[("set_lv", "0")] == pytest.approx(1.2e-9 * 0.7)
+    assert found[("comp_excess", "1")] == pytest.approx(-2.0e-9 * 0.7)
+    assert found[("trip_shift", "1")] == pytest.approx(0.015)
+    assert text.startswith("# test plant\n")
+
+
+def test_spread_of_garbled_plant_fails():
+    with pytest.raises(fit.FitError):
+        fit.spread_params(PARAMS + "cap_bit 6 0 1.0e-12\n", 1.1, 1.0)
+    with pytest.raises(ValueError):
+        fit.spread_params(PARAMS + "cap_bit 6 0 0 many\n", 1.1, 1.0)
+
+
 def test_missing_value_fails():
     with pytest.raises(fit.FitError):
         fit.values("t_trig = 1e-9\n", ["t_trig", "t_pre"])
@@ -163,8 +267,11 @@ def test_parameter_file_round_trip(tmp_path):
              "set_site": 1e-9,
              "set_ramp": 0.5e-9, "reset_site": 0.7e-9, "set_lv": 1.2e-9, "reset_lv": 0.85e-9}
     text = fit.params_text(grid, zero, bits, 4.75e-13, [62.5e-15 * 2 ** k for k in range(8)],
+                           (2.0, [30.0 * 2 ** (7 - k) for k in range(8)]),
                            trip, table, fixed, "test")
     keys = {line.split()[0] for line in text.splitlines() if not line.startswith("#")}
     assert {"ramp_grid", "bit_current", "zero_current", "cap_bit", "trip_shift",
-            "comp_slope", "comp_excess", "start_charge", "reset_lv"} <= keys
+            "comp_slope", "comp_excess", "start_charge", "reset_lv", "cap_zero_resistance",
+            "cap_bit_resistance"} <= keys
     assert all(len(line.split()) == 5 for line in text.splitlines()[1:])
+    assert "cap_bit_resistance 7 0 0 3.000000000e+01" in text

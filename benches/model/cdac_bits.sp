@@ -1,4 +1,4 @@
-* cdac capacitance at code 0 and each bit alone
+* cdac capacitance and series resistance at code 0 and each bit alone
 .include header.spice
 .include cells.spice
 
@@ -38,10 +38,11 @@ xdut ramp vstart pre b0 b1 b2 b3 b4 b5 b6 b7 0 cdac
 set noinit
 let test_hz = 1e6
 
-* capacitance from the test source current at code 0
+* capacitance and series resistance from the test source current at code 0
 ac lin 1 $&test_hz $&test_hz
 let c_zero = -imag(i(vramp)) / (2 * pi * test_hz)
-print c_zero
+let r_zero = real(-1 / i(vramp))
+print c_zero r_zero
 destroy all
 
 * then each bit alone
@@ -50,7 +51,8 @@ while k < 8
   alter vb$&k dc = $&vdd_level
   ac lin 1 $&test_hz $&test_hz
   let c_bit = -imag(i(vramp)) / (2 * pi * test_hz)
-  echo "bit $&k capacitance $&c_bit"
+  let r_bit = real(-1 / i(vramp))
+  echo "bit $&k capacitance $&c_bit resistance $&r_bit"
   alter vb$&k dc = 0
   destroy all
   let k = k + 1
