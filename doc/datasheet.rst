@@ -138,11 +138,14 @@ Port       Direction  Function
 =========  =========  ====================================================
 clk        input      200 MHz
 rst_n      input      Asynchronous reset, active low
-start      input      Starts a search, sampled on the rising clock edge
+start      input      Starts a search from any state, also during one,
+                      sampled on the rising clock edge
 pulse      input      PULSE_LV, asynchronous
 cdac[7:0]  output     Capacitor code, to CDAC[7:0]
 busy       output     High while a search runs
 done       output     High after a search until the next start
+error      output     High after a search that timed out, until the next
+                      start
 =========  =========  ====================================================
 
 PULSE_LV is synchronised in two flip-flops on each clock edge, and the pulse is
@@ -152,6 +155,32 @@ capacitor code at 1 us, so the search lands within one code of the best even
 when the trigger is locked to the clock. ls_down keeps the rising and falling
 delays of PULSE_LV within 0.5 ns of each other for the same reason. A pulse
 longer than 20 us saturates the counts, and the bit is dropped.
+
+While the logic waits for a pulse, both counts are held at zero. A runt that
+only one of the two synchronisers sees is therefore not added to the next
+pulse.
+
+Each trial must end within 16,383 clock cycles (81.9 us) of its code change.
+Otherwise the search stops with ``error`` high, ``busy`` and ``done`` low and
+the code of the unfinished trial on ``cdac[7:0]``. This happens when PULSE_LV
+stays high, or when no pulse comes because TRIG has stopped or the current code
+is 0. Because a trial can take two trigger periods and a pulse, keep the
+trigger period below 40 us.
+
+The testbench (``tb/trim_search_tb.sv``) runs the logic on the real-number
+model. The logic bench first fits the model at tt from the model bench's block
+benches in the same run (schematic blocks, extracted cdac). It then writes two
+spreads of that plant: the cdac capacitances times 1.13 with the delays and
+switch resistances times 1.5, and times 0.87 with 0.7. At revision 8749072
+(``signoff sim logic``) the fitted plant trimmed to code 189 and the spreads to
+166 and 219, beyond the 171 to 211 of the corners in the Model records. In that
+run the bench passed 30 cases with no failed check and a code error of 0. Its
+cases cover triggers locked to the clock, offset from it and scattered, bit
+weights with mismatch, codes at both ends, a start during a pulse, PULSE_LV
+stuck high, current code 0, TRIG stopped, and runts seen by the falling-edge
+synchroniser alone. The reset test (``tb/run_reset.sh``) runs on the RTL and on
+the netlist that Yosys maps to the kit's cells, with the kit's cell models. At
+the same revision both views had no unknown output.
 
 Width jitter
 ------------
@@ -199,7 +228,7 @@ delay and ends the pulse after
 
 .. math::
 
-   t_{end} = t_{pre} + \int_{V_0}^{V_{STOP} + \Delta V_{trip}}
+   t_{end} = t_{pre} + \int_{V_0}^{V_{STOP} + \Delta V_{trip} - I_{ramp} R_s}
              \frac{C_{ramp} \, dV}{I_{ramp}(V)} + t_{comp}(S) + t_{off}
 
 with these parameters, fitted at each corner by the model bench:
@@ -211,6 +240,8 @@ I_ramp(V)           Current of each bit into RAMP and the code 0 current, for   
                     RAMP from 0.7 to 2.1 V, each range                          to 2.1 V, comparator and cdac on it
 C_ramp              cdac at code 0 plus each bit's capacitance                  ``cdac_bits.sp``, extracted cdac
 C_fixed             RAMP capacitance outside the cdac                           ``code_zero.sp``, ramp slope at code 0
+R_s                 Series resistance of the cdac, the sum of R_k C_k^2 over    ``cdac_bits.sp``, real part of the
+                    code 0 and the bits that are on, over C_ramp^2              impedance at 1 MHz
 V_0                 VSTART, plus the drop of the ramp current on the closed     ``cdac_bits.sp`` and ``code_zero.sp``
                     precharge switch, plus the charge that the opening switch
                     puts on RAMP, over C_ramp
@@ -221,31 +252,43 @@ t_pre, t_off        TRIG to precharge open, comparator output to site falling,  
                     and the same for PULSE_LV
 ==================  ==========================================================  ======================================
 
+The ramp current flows into the cdac through its code switches, so RAMP steps
+up by I_ramp x R_s when the precharge switch opens and runs that far ahead of
+the charge on the capacitors. The comparator therefore trips R_s x C_ramp
+early, about 0.23 ns at the trimmed code, which matters only in the fast
+range. At tt R_s is 18.7 ohm at code 189 (extracted cdac), and the series
+resistance of a single bit ranges from 4.4 kohm for bit 0 to 30 ohm for bit 7.
+At current code 0 the model gives no pulse, because the circuit holds the
+latch reset.
+
 The benches are in ``benches/model``. The model bench (``scripts/model_bench.py``,
 bench ``model`` of the sign-off configuration) runs them at its corner, fits
 the parameters, runs the model in Icarus to find its own trimmed capacitor code
-and the INL, and then runs the whole transistor circuit once at middle code 127
-at that capacitor code. In the run of revision 10fb27b (``make model-records``)
-it gave:
+and the INL, and then runs the whole transistor circuit at that capacitor code
+at middle code 127 and fast code 127. In the runs of revision 070dd05
+(``signoff sim model`` at each corner, schematic blocks with the extracted
+cdac) it gave:
 
-=======  ==========  ===========  =================  =========  ==========
-Corner   Model code  Model width  Transistor width   Agreement  INL
-=======  ==========  ===========  =================  =========  ==========
-tt       189         0.99975 us   0.99618 us         0.36 %     0.138 LSB
-ss_hot   171         0.99747 us   0.99419 us         0.33 %     0.147 LSB
-ss_cold  172         0.99882 us   0.99572 us         0.31 %     0.142 LSB
-ff_cold  211         0.99862 us   0.99803 us         0.06 %     0.127 LSB
-=======  ==========  ===========  =================  =========  ==========
+=======  ====  ==========  ==========  =========  =========  =========  =========  ==========
+Corner   Code  Middle,     Middle,     Agreement  Fast,      Fast,      Fast       INL
+               model       transistor             model      trans.     agreement
+=======  ====  ==========  ==========  =========  =========  =========  =========  ==========
+tt       189   0.99953 us  0.99618 us  0.34 %     10.355 ns  10.216 ns  1.36 %     0.131 LSB
+ss_hot   171   0.99711 us  0.99419 us  0.29 %     10.038 ns  9.894 ns   1.45 %     0.136 LSB
+ss_cold  172   0.99855 us  0.99572 us  0.28 %     10.253 ns  10.148 ns  1.04 %     0.134 LSB
+ff_cold  211   0.99846 us  0.99803 us  0.04 %     10.475 ns  10.370 ns  1.01 %     0.123 LSB
+=======  ====  ==========  ==========  =========  =========  =========  =========  ==========
 
-The transistor widths come from the schematic blocks with the extracted cdac.
-The model's codes lie within one of the trim bench's codes (Trim). In the fast
-range the model reads about 3 % long at code 127 (10.58 ns against 10.30 ns at
-tt, fast bench). Its cause was not found. One difference is that the
-comparator's block bench drives its input from 50 ohm, while in the circuit the
-12 pF ramp drives it. The records of every current code in
-the three ranges at every corner, from the model, are in the Model records,
-which ``make model-records`` writes together with the fitted parameter files
-in ``model/params``.
+Both agreements are rows of the sign-off configuration with a limit of 2 %.
+Without R_s the same parameters put the fast range 2.5 to 5.1 % long. The 1.0
+to 1.5 % that remains was not traced. One difference is that the
+comparator's block bench drives its input from 50 ohm, while in the circuit
+the 12 pF ramp drives it. The model's codes lie within one of the trim
+bench's codes (Trim). The records of every current code in the three ranges
+at every corner, from the model, are in the Model records, which
+``make model-records`` writes together with the fitted parameter files in
+``model/params``. Those files are records only. The logic bench fits its own
+plant in its run (Trim).
 
 Changes from the published design
 ---------------------------------

@@ -568,3 +568,53 @@ Width sweep of the model
    line. The testbench waited 20 ns with TRIG high before waiting for the end
    of the pulse, and pulses shorter than that ended unseen. It now waits for
    both at once.
+
+Model series resistance and trim search hangs
+---------------------------------------------
+
+Fast range 3 % long in the model
+   The model read 10.58 ns at fast code 127 against 10.30 ns on transistors
+   at tt. An AC run of the cdac showed a series resistance that is flat from
+   0.1 to 10 MHz (18.7 ohm with 12.2 pF at code 189, extracted cdac, tt),
+   mostly the code switches. The ramp current flows through it, so RAMP steps
+   up by I x R when the precharge switch opens and stays that far ahead of
+   the capacitors, and the comparator trips about R x C (0.23 ns) early.
+   ``cdac_bits.sp`` now also reads the real part of the impedance at code 0
+   and with each bit alone. Each bit adds its own R x C squared, so the model
+   gets each bit's series resistance and ends the charge I x R short of the
+   trip point. The model bench also runs fast code 127 on transistors. At
+   revision 070dd05 the fast range agreed within 1.0 to 1.5 % at the four
+   corners, against 2.5 to 5.1 % with the same parameters and no series
+   resistance. The rest was not traced.
+
+Model pulse at current code 0
+   At IDAC code 0 the model started a pulse that never ended, and it then
+   ignored every later trigger. The circuit holds the latch reset at code 0,
+   so no pulse starts. The model now ignores TRIG while the code is 0.
+
+Trim search hung without a whole pulse
+   With PULSE_LV held high the search stayed in HIGH with its counts
+   saturated, and with no pulse it waited in ARMED, in both cases with busy
+   high and start ignored. Each trial now has a time-out of 16,383 cycles
+   that ends the search with the error output, and start restarts the search
+   from any state.
+
+Runt added to the next pulse
+   A 1 ns runt across a falling clock edge left a falling-edge count of 1 in
+   ARMED, so an exact 1 us pulse counted 401 and its bit was dropped. The
+   falling-edge count is now held at zero while the logic is armed and the
+   falling-edge synchroniser reads low. The rising-edge count is held the same
+   way.
+
+Reset test blind to the state reset
+   With the state left out of the reset, the RTL reset test still saw no
+   unknown output, because the unknown state falls into the default branch
+   and goes to IDLE. The reset test now also runs on the netlist that Yosys
+   maps to the kit's cells, where the same slip gives 52 unknown output bits
+   (planted fault ``missing_state_reset``).
+
+Testbench hang on a stuck plant
+   With the old code 0 behaviour of the model the testbench waited for the
+   end of a pulse that never came, and the run did not finish. Every wait for
+   PULSE_LV to fall is now bounded by one time-out, and the whole run stops
+   with an error after 5 ms of simulated time.
