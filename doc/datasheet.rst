@@ -180,7 +180,11 @@ weights with mismatch, codes at both ends, a start during a pulse, PULSE_LV
 stuck high, current code 0, TRIG stopped, and runts seen by the falling-edge
 synchroniser alone. The reset test (``tb/run_reset.sh``) runs on the RTL and on
 the netlist that Yosys maps to the kit's cells, with the kit's cell models. At
-the same revision both views had no unknown output.
+the same revision both views had no unknown output. The stock OpenROAD flow
+(``bash flow/run.sh``, revision 79fc208) routed the logic with no violation,
+499 cells in 8,490 um2 without fillers, with a worst setup slack of 0.371 ns
+(slow corner) and a worst hold slack of 0.119 ns (fast corner) at 200 MHz with
+a 5 % derate.
 
 Width jitter
 ------------
