@@ -658,6 +658,12 @@ Model agreement after the wells
    its 2 %, and a fixed capacitance taken from a slower ramp would remove the
    bias.
 
+   The same model bench fitted the slow range's bits 2.3 % high with the wells
+   in, against 1.2 % without them, because its current bench ran at the
+   default gmin (Well leakage made by gmin). That bench now sets gmin to
+   1e-15 as the slow bench does, and the slow bits read 0.95 to 1.21 % high
+   (model bench, tt, revision b73e26e).
+
 Model
 -----
 

@@ -292,3 +292,149 @@ cases below. Each row gives the fix and the run that now covers it.
      - Severity
      - Fix
      - Covered by
+   * - 25
+     - The current DAC wells had no junction to the substrate in any
+       simulated netlist, and the stand-in bench tested one well at 3.45 V
+       alone, so it could not show that the reference unit's well cancels
+       the output units' wells.
+     - medium
+     - Every well that floats on a signal node (the steering pair of each
+       unit, six PMOS of the bias block) has the kit's NWell junction, sized
+       from the well that the kit's rules need, and the unit has a substrate
+       port. The sign-off run refuses the kit's ``ddnwpsub`` by name, so the
+       junction is the ``ddnwpsub`` inside the kit's ``isolbox`` with its
+       inner well tied out (open tool item ``well_diode``).
+     - slow bench at every corner with and without the wells,
+       ``benches/blocks/idac_well.sp``
+   * - 26
+     - The well leakage read 8 to 13 pA a well whatever its size, because
+       ngspice puts gmin across each of the kit diode's four junctions. At
+       the default gmin the slow ratio moved by 0.7 % and the model fitted
+       the slow bits 2.3 % high.
+     - medium
+     - The slow bench and the model's current bench run at gmin 1e-15.
+     - ``benches/blocks/idac_well.sp`` at both gmin values, slow bench,
+       model bench
+   * - 27
+     - Slow code 1 moved by 1.8 % when the step cap was halved. The 324 MIM
+       series resistors of the extracted cdac put thousands of siemens on
+       RAMP, and the rounding residue of their currents is tens of pA
+       against the 1 nA ramp.
+     - high
+     - The extracted cdac is simulated with the MIM units of each slice
+       merged into one of their summed area and perimeter
+       (``scripts/merge_mim.py``), which keeps each slice's capacitance and
+       mismatch. Slow code 1 now moves by 0.007 %.
+     - ``signoff sim ... slow --at step_scale=1,0.5`` at tt,
+       ``make step-check``
+   * - 28
+     - The leakage row is a DC run at cdac code 0, so the floating bottom
+       plates of the off bits at a trimmed code, and the wells, were in no
+       figure, while the row's text read as if all of RAMP's leakage were.
+     - low
+     - The row and the datasheet name each path covered and each left out.
+       The floating plates at code 190 add -0.08 pA at ff, 3.6 V, 70 C.
+     - ``benches/blocks/cdac_leakage.sp``, leakage bench
+   * - 29
+     - The idle current was averaged over a window in which SEL changes, so
+       the shifters' and the mux's switching charge was in it.
+     - low
+     - The window now runs from 3.5 to 3.95 us, after the first pulse has
+       settled and before the select changes.
+     - main bench, ``idle_current`` row
+   * - 30
+     - A Tcl error in the layout script leaves Magic's exit status at 0 and
+       the old GDS in place, so DRC, LVS and the DNL judge the old layout.
+     - high
+     - The Makefile removes the GDS first, has Magic write a partial file,
+       fails on an error in Magic's log or a missing last line, and only then
+       renames it.
+     - ``make layout`` with an undefined variable planted in a copy of the
+       script (exit 2, no GDS)
+   * - 31
+     - The units of bits 0 to 3 carry two to five times the bottom-plate wire
+       of the large bits, though three texts said every unit was wired alike.
+       Bits 2 and 3 set the worst DNL.
+     - low
+     - The texts are corrected and the lanes narrowed to 0.2 um. Lanes on
+       Metal3 were tried and gave 0.29 LSB, and equal lanes would break the
+       common centroid or add about 0.45 pF at code 0.
+     - cdac configuration, DNL row (0.216 LSB worst at revision 5cfe950)
+   * - 32
+     - The capacitance bench set its own supply of 3.3 V after the corner's,
+       so the code gates were driven at 3.3 V at every corner.
+     - low
+     - The bench takes the corner's supply and prints its gate level.
+     - cdac configuration, ``tests/test_capacitance.py``
+   * - 33
+     - The tests of the layout rule script had no violation and no clean case
+       for the wide-line rules M1.f, M2.f, M4.e, M4.f, M5.e and M5.f, and
+       M5.e has a real neighbour in the cdac at 0.300 um.
+     - medium
+     - A case file holds a violation and a clean case of each, and a copy of
+       the cdac's M5.e neighbour that must pass.
+     - ``tests/test_layout_rules.py``
+   * - 34
+     - Each switch row returned its fast-range current (0.64 mA) along a
+       0.3 um Metal1 bar fed from one end, which lifted the bottom plates by
+       29 mV on average and shortened the fast pulse by about 0.3 ns. The
+       extraction holds no resistance, so no bench showed it.
+     - medium
+     - The bars are 3.0 um and the riser 5.0 um wide in the same area, which
+       leaves a lift of 3.1 mV.
+     - hand calculation from the drawn geometry (datasheet, Capacitor DAC
+       layout), cdac configuration for DRC, LVS and the rules
+   * - 35
+     - The model left out the series resistance of the cdac's code switches,
+       about 0.23 ns of R x C, so fast code 127 read 2.5 to 5.1 % long
+       against the transistors.
+     - medium
+     - Each bit's series resistance is fitted from the real part of the
+       capacitance bench, the model starts the ramp I x R ahead, and the
+       model bench runs fast code 127 on transistors.
+     - model bench at every corner, row ``model_fast_agreement``
+   * - 36
+     - The logic bench's figures came from parameter files committed at an
+       older revision.
+     - medium
+     - The logic bench fits its typical plant in its own run and writes two
+       spreads of it beyond the corners' trimmed codes.
+     - logic bench, rows ``trim_search`` and ``logic_bench``
+   * - 37
+     - With the state register's reset deleted, the RTL reset test still
+       read no unknown output, because the unknown state falls into the
+       default branch.
+     - medium
+     - The reset test also runs the netlist that Yosys maps to the kit's
+       cells, with the kit's cell models.
+     - reset bench, row ``logic_reset``, planted fault
+       ``missing_state_reset``
+   * - 38
+     - The search hung with PULSE_LV stuck high or with no pulse (current
+       code 0, TRIG stopped), a runt seen by the falling-edge synchroniser
+       alone was added to the next count, and the model's pulse never ended
+       at current code 0.
+     - high
+     - A time-out of 16,383 cycles a trial with an ``error`` output, start
+       from any state, counts held at zero while armed, and a model that
+       ignores TRIG at current code 0 as the circuit does.
+     - logic bench cases ``stuck_high``, ``current_code_0``,
+       ``trig_stopped``, ``falling_edge_runts`` and ``restart_in_pulse``
+   * - 39
+     - The flow timed its slow and fast corners on one nominal extraction.
+       At maximum RC the slow corner's half-cycle path into the falling-edge
+       counter missed setup by 0.103 ns.
+     - medium
+     - Each corner is timed on its own extraction with the kit's rules
+       (maximum RC slow, minimum RC fast), and the flow repairs setup with
+       0.3 ns of margin.
+     - flow bench, slack rows
+   * - 40
+     - No bench raised the supplies with the references already present,
+       which is how a bench or a tester often powers the chip.
+     - medium
+     - The power-up bench holds VSTART, VSTOP and IBIAS from the start,
+       ramps the supplies in 10 us, and checks the sites before the first
+       trigger and the first pulse of the fast and middle ranges.
+     - power-up bench at every corner, rows ``powerup_quiet`` and
+       ``powerup_first_pulse``

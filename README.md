@@ -170,7 +170,8 @@ whole-circuit bench at typical with its cap as set and halved:
 
 Fit the model at every corner and run every current code of the three ranges
 on it, writing `doc/model_records.rst` and the parameter files in
-`model/params` that the trim search's testbench uses:
+`model/params`, which are records only (the logic bench fits its own plant
+in its run):
 
     make model-records
 
