@@ -739,3 +739,17 @@ Testbench hang on a stuck plant
    end of a pulse that never came, and the run did not finish. Every wait for
    PULSE_LV to fall is now bounded by one time-out, and the whole run stops
    with an error after 5 ms of simulated time.
+
+Flow
+----
+
+Slow corner at maximum RC
+   The flow timed both corners on the one nominal extraction of the stock
+   flow. Timed on its own extraction with the kit's maximum-RC rules, the
+   slow corner missed setup by 0.103 ns on the half-cycle path from the state
+   register into the falling-edge counter (``bash flow/run.sh`` with the
+   flow of revision 8192924, its margin still at 0.1 ns, and the older
+   logic). With the flow's setup margin raised from
+   0.1 to 0.3 ns the repair closed it, and with the present logic the slow
+   corner at maximum RC has 0.104 ns of setup slack and the fast corner at
+   minimum RC 0.112 ns of hold slack (revision 396cfb2).
