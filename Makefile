@@ -66,6 +66,11 @@ layout_picture: build/layout/cdac.gds
 step-check: all
 	signoff sim signoff/pulsegen.toml main trim fast slow --corner tt --samples 0 --at step_scale=1,0.5
 
+.PHONY: trim-codes
+# trim bench at every corner with codes 31 and 63 beside the binary codes
+trim-codes: all
+	signoff sim signoff/pulsegen.toml trim --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at all_codes=1 --out build/trim_codes
+
 .PHONY: crossings
 # shortest block benches at the crossing corners, then doc/crossings.rst
 CROSSINGS_CONFIG := benches/crossings.toml

@@ -89,7 +89,7 @@ xfe site1 0 fecap
 xftj site2 0 ftj
 cpulse_lv pulse_lv 0 20f
 
-.option method=gear maxord=2 reltol=1e-4 rshunt=1e13 trtol=1 itl1=1000 klu
+.option method=gear maxord=2 reltol=1e-4 rshunt=1e13 trtol=1 itl1=1000 gmin=1e-15 klu
 .control
 set vhalf = $&vhalf
 let cap = 5n * cap_scale

@@ -72,7 +72,7 @@ csite2 site2 0 1p
 csite3 site3 0 1p
 cpulse_lv pulse_lv 0 20f
 
-.option method=gear maxord=2 reltol=1e-4 rshunt=1e13 trtol=1 itl1=1000 klu
+.option method=gear maxord=2 reltol=1e-4 rshunt=1e13 trtol=1 itl1=1000 gmin=1e-15 klu
 .control
 set vhalf = $&vhalf
 set vsupply = $&vsupply
@@ -87,21 +87,21 @@ foreach range 1 2
     set label = fast
     alterparam ibias_value = 10u
     alterparam tfirst = 15u
-    alterparam tsettled = 40u
+    alterparam tsettled = 25u
     alterparam mark = 0.2n
     alterparam marks = 150
-    set stop = 40.1u
+    set stop = 25.1u
   else
     set label = middle
     alterparam ibias_value = 100n
     alterparam tfirst = 70u
-    alterparam tsettled = 150u
+    alterparam tsettled = 110u
     alterparam mark = 10n
     alterparam marks = 140
-    set stop = 151.5u
+    set stop = 111.5u
   end
   reset
-  tran 0.1n $stop 0 50n
+  tran 0.1n $stop 0 200n
   let steps = length(time)
   echo "$label range power-up in $&steps steps"
 

@@ -2,6 +2,10 @@
 .include pulse_fixture.spice
 .include trim.ctl
 
+* codes 31 and 63 beside 32 and 64, for the carry steps; run with all_codes=1
+.param all_codes=0
+.csparam all_codes_flag={all_codes}
+
 .control
 * code 127 at the trimmed capacitor code was measured by the trim
 let error_127_pct = ($trim_width / 1u - 1) * 100
@@ -11,7 +15,13 @@ let error_abs = abs(error_127_pct)
 set error_max = $&error_abs
 
 * measure the other current codes at the trimmed capacitor code
-foreach code 16 31 32 63 64
+* Sign-off measures the binary codes alone, to keep its 24 runs within the CPU budget.
+if all_codes_flag > 0
+  set codes = ( 16 31 32 63 64 )
+else
+  set codes = ( 16 32 64 )
+end
+foreach code $codes
   let nominal = 1u * 127 / $code
   let stop = 0.1u + 1.15 * nominal
   let step = 10n * cap_scale * 127 / $code

@@ -67,7 +67,7 @@ unit conducts, either into RAMP or into VSTART as its code bit says. A rising
 edge of TRIG makes a set pulse of 2 to 3 ns, which opens the precharge switch
 and sets the pulse latch. The ramp then rises until the comparator trips, which
 resets the latch, closes the precharge switch and ends the pulse. The latch is
-re-armed about 35 ns (tt) after the pulse ends, so an edge during a pulse or
+re-armed 34.8 ns (tt) after the pulse ends, so an edge during a pulse or
 just after it is ignored. IDAC code 0 holds the latch reset.
 
 You must observe these conditions:
@@ -97,14 +97,19 @@ You must observe these conditions:
 
 The timing that you must allow for is summarised below. Each figure is from
 the schematic blocks with the extracted capacitor DAC, at the corner and
-revision named in the list above or in the README's results table.
+revision named in the list above or in the README's results table. The re-arm
+time is from the pulse latch's block bench
+(``benches/blocks/pulse_latch_arm.sp``, ``signoff sim benches/crossings.toml
+pulse_latch --corner tt``, revision 8192924), and TRIG to SITE rising is the
+model bench's set-to-site delay (``benches/model/code_zero.sp``, tt, revision
+b73e26e).
 
 ==================================  ==========================================
 Parameter                           Value
 ==================================  ==========================================
 Trigger period                      at least the width plus 100 ns
-Re-arm after the end of a pulse     about 35 ns (tt)
-TRIG to SITE rising                 1.07 ns (model bench, tt)
+Re-arm after the end of a pulse     34.8 ns (tt, latch bench)
+TRIG to SITE rising                 1.07 ns (tt, model bench)
 Code-to-trigger settling, middle    2.6 us to 0.1 % (tt)
 Code-to-trigger settling, slow      allow 1 ms (not measured since VOFF's change)
 Start-up of RAMP current, fast      2.3 us to 1 %, worst corner
@@ -169,6 +174,64 @@ It does not cover:
 * MIM dielectric leakage, which the PDK does not model.
 * The current DAC wells, which load the source drains and not RAMP. They
   change the unit current and are part of the slow-range rows.
+
+Widths in the fast and slow ranges
+----------------------------------
+
+The trim sets the middle range's code 127 to 1 us at the site, and the fast
+and slow ranges follow by their current ratios. Parts of the width that do
+not scale with the range move them off 10 ns and 100 us. The split below uses
+the parameters that the model bench fitted at tt (revision b73e26e,
+schematic blocks with the merged extracted cdac, 27 C).
+
+About 7.15 ns of the trimmed 1 us is constant delay: the comparator switches
+6.94 ns past its trip point at the middle range's 1 V/us, set to ramp start
+takes 0.56 ns and reset to site falling 0.73 ns, less 1.07 ns from set to site
+rising. The trim takes this delay as ramp time, so the middle range's ramp is
+0.99285 us.
+
+In the slow range the ramp is 100 times longer and the comparator adds 35 ns
+of its own, which leaves the width 0.68 us short. The slow range's unit
+currents are also 0.95 to 1.21 % above the reference (1.20 % over code 127),
+against 0.06 % in the middle range, because the reference unit's source drain
+sits near PBIAS while the output units' sit about 1.3 V lower. That takes
+1.12 us more.
+Together they predict 98.2 us, and the slow bench gives 97.99 us at tt and
+98.34 us at ss_hot, both at 70 C (results table).
+
+=====================================================  ===========
+Slow range, code 127                                   Width
+=====================================================  ===========
+Nominal                                                100.00 us
+Constant delay taken as ramp time by the trim          -0.68 us
+Slow-range unit currents 1.20 % high                   -1.12 us
+Predicted from the model's parameters, tt              98.20 us
+=====================================================  ===========
+
+In the fast range the ramp itself would take 9.93 ns. The ramp current's drop
+on the closed precharge switch (58.3 ohm, 1.27 mA, 74 mV) starts the ramp
+higher, and when that switch opens RAMP steps up by the current times the
+series resistance of the cdac's code switches (about 18 ohm at code 188,
+23 mV). The comparator's trip lies 2.2 mV further above VSTOP than in the
+middle range, and the constant delays add 1.34 ns (the comparator's share is
+1.13 ns at 100 mV/ns).
+
+=====================================================  ===========
+Fast range, code 127                                   Width
+=====================================================  ===========
+Ramp time scaled from the trimmed middle range         9.93 ns
+Precharge switch drop, 74 mV                           -0.73 ns
+Step over the code switches' resistance, 23 mV         -0.22 ns
+Higher trip point, 2.2 mV                              +0.02 ns
+Constant delays                                        +1.34 ns
+Model                                                  10.35 ns
+=====================================================  ===========
+
+The transistors give 10.19 ns in the model bench at tt, so the model reads
+1.6 % long in the fast range, within the 2 % of its row. That remainder was not
+traced. Both drops scale with IBIAS, so they take 7.3 % and 2.2 % of the
+width in the fast range and a hundredth of that in the middle range, where
+the trim takes them out.
 
 Trim
 ----

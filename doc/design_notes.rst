@@ -610,6 +610,19 @@ Well diode refused by the sign-off run
    same. Each well is the smallest that the kit's rules allow around its
    devices (4.86 x 2.97 um for a steering pair).
 
+Operating point broken by the isolation-box stand-in
+   The isolation box brings its inner P-well diodes with it, each with a
+   series resistance of 50 to 500 kohm and so an internal node of its own.
+   With these on every well the whole-circuit operating point failed in
+   three of 28 trim runs of the clean-clone CI run of revision 5434bb3 (ss_cold
+   at current code 31, ff_cold at 63, mismatch sample 9 at 16): gmin
+   stepping, source stepping and the transient start all gave up. The same
+   three operating points converged with the wells left out and with plain
+   ``ddnwpsub`` diodes (scratch decks from those runs). The sign-off run
+   accepts ``ddnwpsub`` in the hand-written level above, so each well's node
+   is now a port of its cell (X of the unit, N1, T2, VF and XO of the bias
+   block), and the diodes sit in ``src/idac.spice``.
+
 Well leakage made by gmin
    With the wells in, the slow range's code 127 got 1.1 % shorter and its
    code 1 ratio moved from +0.03 % to +0.76 % (slow bench, tt, 70 C, revision
@@ -753,3 +766,31 @@ Slow corner at maximum RC
    0.1 to 0.3 ns the repair closed it, and with the present logic the slow
    corner at maximum RC has 0.104 ns of setup slack and the fast corner at
    minimum RC 0.112 ns of hold slack (revision 396cfb2).
+
+Cost of the clean-clone run
+---------------------------
+
+CPU over the budget
+   The clean-clone CI run of revision 5434bb3 took 2,042 s on 8 cores and
+   209 minutes of CPU, against 30 minutes and 180 minutes. The trim bench
+   alone took 6,044 s in its 24 runs. The circuit did not get dearer: the
+   fast bench of revision fc2be99 ran 74 s alone at tt on this machine, where
+   the CI run of f7925ad had given at most 61 s with eight runs at once, so
+   this machine runs the same deck about a third slower. Three changes bring
+   the run back within the budget. The trim bench measures the binary codes
+   16, 32 and 64 beside code 127, and ``make trim-codes`` runs the corners
+   with 31 and 63 as well. In that run code 31 read 0.004 % below code 32,
+   and code 63 0.006 % below code 64, wherever both had a value (31 failed
+   its operating point at ss_cold and 63 at ff_cold). The comparator bench of the model caps its
+   step at 0.4 % of a ramp's time in the fast and middle ranges, which moved
+   their delays by no more than 7 ps (model bench, tt). The power-up bench
+   ends each range sooner after its first pulse.
+
+Operating point with the wells at the default gmin
+   With the plain NWell diodes in, the whole-circuit operating point at
+   ss_cold, current code 32, capacitor code 173 still failed every stepping
+   method at the default gmin, while 27 other operating points of the trim
+   bench at four corners and three mismatch samples converged. With gmin at
+   1e-15 all 28 converged (scratch decks from the trim runs). Every
+   simulation now runs at gmin 1e-15, which the slow bench already used and
+   which also keeps the wells from reading gmin as leakage.

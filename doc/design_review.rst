@@ -300,10 +300,11 @@ cases below. Each row gives the fix and the run that now covers it.
      - medium
      - Every well that floats on a signal node (the steering pair of each
        unit, six PMOS of the bias block) has the kit's NWell junction, sized
-       from the well that the kit's rules need, and the unit has a substrate
-       port. The sign-off run refuses the kit's ``ddnwpsub`` by name, so the
-       junction is the ``ddnwpsub`` inside the kit's ``isolbox`` with its
-       inner well tied out (open tool item ``well_diode``).
+       from the well that the kit's rules need. The sign-off run refuses the
+       kit's ``ddnwpsub`` in a cell netlist (open tool item ``well_diode``),
+       so each well's node is a port of its cell and the diode sits in the
+       hand-written level above. The kit's isolation box, tried first as a
+       stand-in, broke the operating point in three of 28 trim runs.
      - slow bench at every corner with and without the wells,
        ``benches/blocks/idac_well.sp``
    * - 26

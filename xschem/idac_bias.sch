@@ -392,179 +392,8 @@ C {lab_pin.sym} 1560 230 0 1 {name=l230 lab=VDD}
 T {cmim 30u square: holds VF when VCASC is kicked through Cgs of M11} 1540 245 0 0 0.2 0.2 {}
 T {bottom plate on VDD so VF starts above its level at power-up, because a VCASC} 1540 265 0 0 0.2 0.2 {}
 T {rising from below lifts every source drain and pulls PBIAS up through Cgd} 1540 285 0 0 0.2 0.2 {}
-T {wells on their own sources to the substrate: the kit has no plain NWell diode, so its isolation box stands in with its P-well on the well, leaving its deep-NWell diode} 0 2130 0 0 0.2 0.2 {}
-T {each well is the smallest that the kit rules allow: 0.62 um of NWell round the Activ and an N+ tie 0.43 um below it} 0 2150 0 0 0.2 0.2 {}
-C {isolbox_well.sym} 0 2250 0 0 {name=W1 model=isolbox l=25.97u w=2.37u spiceprefix=X embed=true}
-[
-v {xschem version=3.4.7 file_version=1.2}
-G {}
-K {type=diode
-format="@spiceprefix@name @@NWell @@NWell @@bn @model l=@l w=@w"
-template="name=D1
-model=isolbox
-l=3u
-w=3u
-spiceprefix=X
-"}
-V {}
-S {}
-E {}
-L 4 0 -30 0 -5 {}
-L 4 0 5 0 30 {}
-L 4 -10 -5 10 -5 {}
-B 5 -2.5 -32.5 2.5 -27.5 {name=NWell dir=inout sim_pinnumber=1}
-B 5 -2.5 27.5 2.5 32.5 {name=bn dir=inout sim_pinnumber=2}
-P 4 4 0 -5 -10 5 10 5 0 -5 {fill=true}
-T {@name} 15 22.5 2 1 0.2 0.2 {}
-T {@model} 15 -12.5 2 1 0.2 0.2 {}
-T {l=@l} -15 0 2 0 0.2 0.2 {}
-T {w=@w} -15 12.5 2 0 0.2 0.2 {}
-]
-C {lab_pin.sym} 0 2220 0 1 {name=lw1a lab=N1}
-C {lab_pin.sym} 0 2280 0 1 {name=lw1b lab=VSS}
-T {well of M4 on N1: 24 x 1.13 um of Activ} -20 2295 0 0 0.2 0.2 {}
-C {isolbox_well.sym} 520 2250 0 0 {name=W2 model=isolbox l=25.97u w=8.18u spiceprefix=X embed=true}
-[
-v {xschem version=3.4.7 file_version=1.2}
-G {}
-K {type=diode
-format="@spiceprefix@name @@NWell @@NWell @@bn @model l=@l w=@w"
-template="name=D1
-model=isolbox
-l=3u
-w=3u
-spiceprefix=X
-"}
-V {}
-S {}
-E {}
-L 4 0 -30 0 -5 {}
-L 4 0 5 0 30 {}
-L 4 -10 -5 10 -5 {}
-B 5 -2.5 -32.5 2.5 -27.5 {name=NWell dir=inout sim_pinnumber=1}
-B 5 -2.5 27.5 2.5 32.5 {name=bn dir=inout sim_pinnumber=2}
-P 4 4 0 -5 -10 5 10 5 0 -5 {fill=true}
-T {@name} 15 22.5 2 1 0.2 0.2 {}
-T {@model} 15 -12.5 2 1 0.2 0.2 {}
-T {l=@l} -15 0 2 0 0.2 0.2 {}
-T {w=@w} -15 12.5 2 0 0.2 0.2 {}
-]
-C {lab_pin.sym} 520 2220 0 1 {name=lw2a lab=VCASC}
-C {lab_pin.sym} 520 2280 0 1 {name=lw2b lab=VSS}
-T {one well for M6 and M11 on VCASC: 24 x 6.94 um of Activ, shared source} 500 2295 0 0 0.2 0.2 {}
-C {isolbox_well.sym} 1040 2250 0 0 {name=W3 model=isolbox l=6.92u w=2.97u spiceprefix=X embed=true}
-[
-v {xschem version=3.4.7 file_version=1.2}
-G {}
-K {type=diode
-format="@spiceprefix@name @@NWell @@NWell @@bn @model l=@l w=@w"
-template="name=D1
-model=isolbox
-l=3u
-w=3u
-spiceprefix=X
-"}
-V {}
-S {}
-E {}
-L 4 0 -30 0 -5 {}
-L 4 0 5 0 30 {}
-L 4 -10 -5 10 -5 {}
-B 5 -2.5 -32.5 2.5 -27.5 {name=NWell dir=inout sim_pinnumber=1}
-B 5 -2.5 27.5 2.5 32.5 {name=bn dir=inout sim_pinnumber=2}
-P 4 4 0 -5 -10 5 10 5 0 -5 {fill=true}
-T {@name} 15 22.5 2 1 0.2 0.2 {}
-T {@model} 15 -12.5 2 1 0.2 0.2 {}
-T {l=@l} -15 0 2 0 0.2 0.2 {}
-T {w=@w} -15 12.5 2 0 0.2 0.2 {}
-]
-C {lab_pin.sym} 1040 2220 0 1 {name=lw3a lab=T2}
-C {lab_pin.sym} 1040 2280 0 1 {name=lw3b lab=VSS}
-T {well of M9 on T2: 5.68 x 1 um of Activ} 1020 2295 0 0 0.2 0.2 {}
-C {isolbox_well.sym} 1560 2250 0 0 {name=W4 model=isolbox l=6.92u w=2.97u spiceprefix=X embed=true}
-[
-v {xschem version=3.4.7 file_version=1.2}
-G {}
-K {type=diode
-format="@spiceprefix@name @@NWell @@NWell @@bn @model l=@l w=@w"
-template="name=D1
-model=isolbox
-l=3u
-w=3u
-spiceprefix=X
-"}
-V {}
-S {}
-E {}
-L 4 0 -30 0 -5 {}
-L 4 0 5 0 30 {}
-L 4 -10 -5 10 -5 {}
-B 5 -2.5 -32.5 2.5 -27.5 {name=NWell dir=inout sim_pinnumber=1}
-B 5 -2.5 27.5 2.5 32.5 {name=bn dir=inout sim_pinnumber=2}
-P 4 4 0 -5 -10 5 10 5 0 -5 {fill=true}
-T {@name} 15 22.5 2 1 0.2 0.2 {}
-T {@model} 15 -12.5 2 1 0.2 0.2 {}
-T {l=@l} -15 0 2 0 0.2 0.2 {}
-T {w=@w} -15 12.5 2 0 0.2 0.2 {}
-]
-C {lab_pin.sym} 1560 2220 0 1 {name=lw4a lab=VF}
-C {lab_pin.sym} 1560 2280 0 1 {name=lw4b lab=VSS}
-T {well of M10 on VF: 5.68 x 1 um of Activ} 1540 2295 0 0 0.2 0.2 {}
-C {isolbox_well.sym} 2080 2250 0 0 {name=W5 model=isolbox l=6.92u w=2.47u spiceprefix=X embed=true}
-[
-v {xschem version=3.4.7 file_version=1.2}
-G {}
-K {type=diode
-format="@spiceprefix@name @@NWell @@NWell @@bn @model l=@l w=@w"
-template="name=D1
-model=isolbox
-l=3u
-w=3u
-spiceprefix=X
-"}
-V {}
-S {}
-E {}
-L 4 0 -30 0 -5 {}
-L 4 0 5 0 30 {}
-L 4 -10 -5 10 -5 {}
-B 5 -2.5 -32.5 2.5 -27.5 {name=NWell dir=inout sim_pinnumber=1}
-B 5 -2.5 27.5 2.5 32.5 {name=bn dir=inout sim_pinnumber=2}
-P 4 4 0 -5 -10 5 10 5 0 -5 {fill=true}
-T {@name} 15 22.5 2 1 0.2 0.2 {}
-T {@model} 15 -12.5 2 1 0.2 0.2 {}
-T {l=@l} -15 0 2 0 0.2 0.2 {}
-T {w=@w} -15 12.5 2 0 0.2 0.2 {}
-]
-C {lab_pin.sym} 2080 2220 0 1 {name=lw5a lab=VOFF}
-C {lab_pin.sym} 2080 2280 0 1 {name=lw5b lab=VSS}
-T {well of M13 on VOFF: 5.68 x 0.5 um of Activ} 2060 2295 0 0 0.2 0.2 {}
-C {isolbox_well.sym} 2600 2250 0 0 {name=W6 model=isolbox l=3.20u w=2.97u spiceprefix=X embed=true}
-[
-v {xschem version=3.4.7 file_version=1.2}
-G {}
-K {type=diode
-format="@spiceprefix@name @@NWell @@NWell @@bn @model l=@l w=@w"
-template="name=D1
-model=isolbox
-l=3u
-w=3u
-spiceprefix=X
-"}
-V {}
-S {}
-E {}
-L 4 0 -30 0 -5 {}
-L 4 0 5 0 30 {}
-L 4 -10 -5 10 -5 {}
-B 5 -2.5 -32.5 2.5 -27.5 {name=NWell dir=inout sim_pinnumber=1}
-B 5 -2.5 27.5 2.5 32.5 {name=bn dir=inout sim_pinnumber=2}
-P 4 4 0 -5 -10 5 10 5 0 -5 {fill=true}
-T {@name} 15 22.5 2 1 0.2 0.2 {}
-T {@model} 15 -12.5 2 1 0.2 0.2 {}
-T {l=@l} -15 0 2 0 0.2 0.2 {}
-T {w=@w} -15 12.5 2 0 0.2 0.2 {}
-]
-C {lab_pin.sym} 2600 2220 0 1 {name=lw6a lab=XO}
-C {lab_pin.sym} 2600 2280 0 1 {name=lw6b lab=VSS}
-T {well of M14 on XO: 1.96 x 1 um of Activ} 2580 2295 0 0 0.2 0.2 {}
+C {iopin.sym} -400 540 0 0 {name=p28 lab=N1}
+C {iopin.sym} -400 560 0 0 {name=p29 lab=T2}
+C {iopin.sym} -400 580 0 0 {name=p30 lab=VF}
+C {iopin.sym} -400 600 0 0 {name=p31 lab=XO}
+T {wells on their own sources: N1, T2, VF and XO are ports so that the level above gives each well its substrate junction} -400 620 0 0 0.2 0.2 {}

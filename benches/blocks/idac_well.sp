@@ -7,14 +7,15 @@ Current DAC unit well against the substrate
 * its cascode drop, the outputs where the second follower holds them.
 vref xref 0 3.32
 vout xout 0 dc 2.06 ac 1
-xwell_ref xref xref 0 isolbox l=4.86u w=2.97u
-xwell_out xout xout 0 isolbox l=4.86u w=2.97u
+xwell_ref xref 0 ddnwpsub l=4.86u w=2.97u
+xwell_out xout 0 ddnwpsub l=4.86u w=2.97u
 
-* the same junction from the deep-NWell diode alone, and 64 units in one
+* the isolation box with its inner well tied out, which has the same outer junction,
+* and 64 units in one diode
 vcheck xcheck 0 3.32
-xwell_check xcheck 0 ddnwpsub l=4.86u w=2.97u
+xwell_check xcheck xcheck 0 isolbox l=4.86u w=2.97u
 vbit xbit 0 2.06
-xwell_bit xbit xbit 0 isolbox l=4.86u w=2.97u mf=64
+xwell_bit xbit 0 ddnwpsub l=4.86u w=2.97u mf=64
 
 .control
 * compare the default gmin with 1e-15
@@ -30,7 +31,7 @@ foreach conductance 1e-12 1e-15
   let left_fa = ref_fa - out_fa
   let left_pct = left_fa * 1e-15 / 1n * 100
   echo "gmin $conductance S: well leakage at 70 C $&ref_fa fA at the reference, $&out_fa fA at an output"
-  echo "  deep-NWell diode alone at the reference level $&check_fa fA, 64 units at an output $&bit_fa fA"
+  echo "  isolation box at the reference level $&check_fa fA, 64 units at an output $&bit_fa fA"
   echo "  left over a unit: $&left_fa fA, $&left_pct % of a 1 nA unit"
 end
 

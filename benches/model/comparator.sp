@@ -66,7 +66,12 @@ foreach range 10u 100n 1n
   alterparam slope = $&slope_now
   reset
   let stop = 11 / slope_now
-  let step = 0.001 / slope_now
+  * The slow range keeps the finer cap: with twice the cap its lowest-slope delay moved by
+  * microseconds, while the fast and middle ranges moved by picoseconds at four times the cap.
+  let step = 0.004 / slope_now
+  if $range = 1n
+    let step = 0.001 / slope_now
+  end
   tran $&step $&stop 0 $&step
 
   * trip point on the triangle, which rises at 0.2 times the first slope
