@@ -90,6 +90,13 @@ You must observe these conditions:
   ``benches/idac_startup.sp``, revision b51c09a). The middle and slow figures
   are set by the gate line of the current DAC, whose 10 to 12 pF the reference
   unit charges with its own transconductance.
+* VSTART, VSTOP and IBIAS may be present before the supplies. With them
+  applied before a 10 us ramp of VDD and VDDL, no site rose above
+  {PU_QUIET} of the supply before the first trigger, and a first pulse
+  triggered 5 us (fast range) or 60 us (middle range) after VDD passed 90 %
+  was within {PU_ERROR} of a settled pulse, worst over the corners
+  (``benches/powerup.sp``, {CI_RUN}). The slow range was not run this way,
+  so allow its 2.2 ms start-up before the first slow pulse.
 * Drive VSTART from at most 5 ohm. It carries 127 x IBIAS at all times, so its
   source resistance shifts the ramp start by 1.27 mA x R in the fast range
   (0.6 % of the width at 5 ohm). The benches use 2 ohm with a 1 nF bypass.
@@ -115,6 +122,8 @@ Code-to-trigger settling, slow      allow 1 ms (not measured since VOFF's change
 Start-up of RAMP current, fast      2.3 us to 1 %, worst corner
 Start-up of RAMP current, middle    33 us to 1 %, worst corner
 Start-up of RAMP current, slow      2.2 ms to 1 %, worst corner
+First pulse after power-up, fast    5 us after VDD at 90 %, within 0.1 %
+First pulse after power-up, middle  60 us after VDD at 90 %, within 0.1 %
 ==================================  ==========================================
 
 Current DAC
@@ -271,10 +280,14 @@ error      output     High after a search that timed out, until the next
 
 PULSE_LV is synchronised in two flip-flops on each clock edge, and the pulse is
 counted on both edges, in steps of 2.5 ns. A trial bit is kept when the count
-is at most 400 half periods (1 us). A step of 2.5 ns is a quarter of a
-capacitor code at 1 us, so the search lands within one code of the best even
-when the trigger is locked to the clock. ls_down keeps the rising and falling
-delays of PULSE_LV within 0.5 ns of each other for the same reason. A pulse
+is at most 400 half periods (1 us). One capacitor code moves a 1 us width
+by {STEP_RANGE}, so a count step of 2.5 ns is about half a code. When the
+trigger is locked to the clock every count has the same phase and can be off
+by up to one step, and ls_down's skew between rising and falling delays adds
+to that (it is kept within 0.5 ns). A decision can therefore be wrong only
+for a trial code whose width lies within about 3 ns, less than one code, of
+1 us. Such a code is a neighbour of the best one, so the search still lands
+within one code of the best. A pulse
 longer than 20 us saturates the counts, and the bit is dropped.
 
 While the logic waits for a pulse, both counts are held at zero. A runt that
@@ -486,14 +499,7 @@ the ramp current's drop on the closed precharge switch.
 
 .. image:: fast_pulse.png
 
-In the same CI run the trim search logic passed its testbench with no failed
-check in 26 cases and landed on the best code in each (code error 0), with
-triggers locked to the clock, offset from it and scattered. Its reset test saw
-no unknown output. Through the stock OpenROAD flow it was routed with no
-violation, 430 cells in 6,771 um2 at 40 % utilisation, with a worst setup
-slack of 0.339 ns (slow corner) and a worst hold slack of 0.117 ns (fast
-corner) at 200 MHz with a 5 % derate. The worst setup path is the half-cycle
-path into the falling-edge counter.
+{LOGIC_RESULTS}
 
 The step of every whole-circuit simulation is capped and set by gear
 integration of order 2 with a tight truncation-error tolerance (design notes,

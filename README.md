@@ -168,6 +168,11 @@ whole-circuit bench at typical with its cap as set and halved:
 
     make step-check
 
+Run the trim bench at every corner with current codes 31 and 63 as well as
+the binary codes that sign-off measures:
+
+    make trim-codes
+
 Fit the model at every corner and run every current code of the three ranges
 on it, writing `doc/model_records.rst` and the parameter files in
 `model/params`, which are records only (the logic bench fits its own plant
