@@ -1,9 +1,9 @@
-* Power-up with the references present, fast and middle ranges
+* Power-up with the references present, fast range
 .include ../src/pulsegen.spice
 .include ../src/idac.spice
 
-.param ibias_value=10u idac_code=127 cdac_code=205
-.param tramp=10u tfirst=20u tsettled=40u mark=0.2n marks=150
+.param ibias_value=10u
+.param tramp=10u tfirst=15u tsettled=25u mark=0.2n marks=150
 .csparam vhalf='vdd/2'
 .csparam vsupply='vdd'
 
@@ -77,53 +77,25 @@ cpulse_lv pulse_lv 0 20f
 set vhalf = $&vhalf
 set vsupply = $&vsupply
 save v(site0) v(site1) v(site2) v(site3) v(trig)
-let quiet_worst = 0
-let error_worst = 0
+* first trigger 5 us after the supply passes 90 % at 10 us
+* The middle range gave 0.002 % with its first trigger 60 us after, at tt (revision 018a73d),
+* and is left out to save CPU time.
+tran 0.1n 25.1u 0 200n
+let steps = length(time)
+echo "fast range power-up in $&steps steps"
 
-foreach range 1 2
+* sites before the first trigger
+meas tran trig_first when v(trig)=$vhalf rise=1
+meas tran site0_max max v(site0) from=0 to=trig_first
+meas tran site1_max max v(site1) from=0 to=trig_first
+meas tran site2_max max v(site2) from=0 to=trig_first
+meas tran site3_max max v(site3) from=0 to=trig_first
+let powerup_site_max_pct = max(max(site0_max, site1_max), max(site2_max, site3_max)) / $vsupply * 100
 
-  * start-up time of each range after the supply passes 90 % at 10 us
-  if $range = 1
-    set label = fast
-    alterparam ibias_value = 10u
-    alterparam tfirst = 15u
-    alterparam tsettled = 25u
-    alterparam mark = 0.2n
-    alterparam marks = 150
-    set stop = 25.1u
-  else
-    set label = middle
-    alterparam ibias_value = 100n
-    alterparam tfirst = 70u
-    alterparam tsettled = 110u
-    alterparam mark = 10n
-    alterparam marks = 140
-    set stop = 111.5u
-  end
-  reset
-  tran 0.1n $stop 0 200n
-  let steps = length(time)
-  echo "$label range power-up in $&steps steps"
-
-  * sites before the first trigger
-  meas tran trig_first when v(trig)=$vhalf rise=1
-  meas tran site0_max max v(site0) from=0 to=trig_first
-  meas tran site1_max max v(site1) from=0 to=trig_first
-  meas tran site2_max max v(site2) from=0 to=trig_first
-  meas tran site3_max max v(site3) from=0 to=trig_first
-  let quiet = max(max(site0_max, site1_max), max(site2_max, site3_max)) / $vsupply * 100
-  let quiet_worst = max(quiet_worst, quiet)
-
-  * first pulse against the settled one, selected site
-  meas tran first_width trig v(site3) val=$vhalf rise=1 targ v(site3) val=$vhalf fall=1
-  meas tran settled_width trig v(site3) val=$vhalf rise=2 targ v(site3) val=$vhalf fall=2
-  let error = abs(first_width / settled_width - 1) * 100
-  let error_worst = max(error_worst, error)
-  echo "$label: sites before the first trigger $&quiet % of the supply, first pulse $&first_width s, settled $&settled_width s, error $&error %"
-end
-
-let powerup_site_max_pct = quiet_worst
-let powerup_first_pulse_error_pct = error_worst
+* first pulse against the settled one, selected site
+meas tran first_width trig v(site3) val=$vhalf rise=1 targ v(site3) val=$vhalf fall=1
+meas tran settled_width trig v(site3) val=$vhalf rise=2 targ v(site3) val=$vhalf fall=2
+let powerup_first_pulse_error_pct = abs(first_width / settled_width - 1) * 100
 print powerup_site_max_pct powerup_first_pulse_error_pct
 .endc
 .end

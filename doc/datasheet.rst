@@ -92,11 +92,13 @@ You must observe these conditions:
   unit charges with its own transconductance.
 * VSTART, VSTOP and IBIAS may be present before the supplies. With them
   applied before a 10 us ramp of VDD and VDDL, no site rose above
-  {PU_QUIET} of the supply before the first trigger, and a first pulse
-  triggered 5 us (fast range) or 60 us (middle range) after VDD passed 90 %
-  was within {PU_ERROR} of a settled pulse, worst over the corners
-  (``benches/powerup.sp``, {CI_RUN}). The slow range was not run this way,
-  so allow its 2.2 ms start-up before the first slow pulse.
+  {PU_QUIET} of the supply before the first trigger, and a fast-range
+  pulse triggered 5 us after VDD passed 90 % was within {PU_ERROR} of a
+  settled pulse, worst over the corners (``benches/powerup.sp``, {CI_RUN}).
+  A middle-range pulse triggered 60 us after was within 0.002 % at tt (the
+  same bench at revision 018a73d, which also ran the middle range). The slow
+  range was not run this way, so allow its 2.2 ms start-up before the first
+  slow pulse.
 * Drive VSTART from at most 5 ohm. It carries 127 x IBIAS at all times, so its
   source resistance shifts the ramp start by 1.27 mA x R in the fast range
   (0.6 % of the width at 5 ohm). The benches use 2 ohm with a 1 nF bypass.
@@ -123,7 +125,7 @@ Start-up of RAMP current, fast      2.3 us to 1 %, worst corner
 Start-up of RAMP current, middle    33 us to 1 %, worst corner
 Start-up of RAMP current, slow      2.2 ms to 1 %, worst corner
 First pulse after power-up, fast    5 us after VDD at 90 %, within 0.1 %
-First pulse after power-up, middle  60 us after VDD at 90 %, within 0.1 %
+First pulse after power-up, middle  60 us after VDD at 90 % (tt only)
 ==================================  ==========================================
 
 Current DAC

@@ -784,7 +784,8 @@ CPU over the budget
    its operating point at ss_cold and 63 at ff_cold). The comparator bench of the model caps its
    step at 0.4 % of a ramp's time in the fast and middle ranges, which moved
    their delays by no more than 7 ps (model bench, tt). The power-up bench
-   ends each range sooner after its first pulse.
+   runs the fast range alone. The clean-clone run of revision 480f028 still
+   took 184 minutes of CPU with both ranges in it.
 
 Operating point with the wells at the default gmin
    With the plain NWell diodes in, the whole-circuit operating point at

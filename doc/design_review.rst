@@ -436,6 +436,6 @@ cases below. Each row gives the fix and the run that now covers it.
      - medium
      - The power-up bench holds VSTART, VSTOP and IBIAS from the start,
        ramps the supplies in 10 us, and checks the sites before the first
-       trigger and the first pulse of the fast and middle ranges.
+       trigger and the first fast-range pulse against a settled one.
      - power-up bench at every corner, rows ``powerup_quiet`` and
        ``powerup_first_pulse``
