@@ -89,12 +89,7 @@ xfe site1 0 fecap
 xftj site2 0 ftj
 cpulse_lv pulse_lv 0 20f
 
-* idle state of the latch as a start for the operating point
-* With the wells in, Newton from all-zero failed every stepping method in a few of the
-* trim bench's operating points. Newton now starts these nodes in that state.
-.nodeset v(xdut.run)=0 v(xdut.pre)={vdd} v(xdut.setb)={vdd} v(xdut.reset)={vdd} v(xdut.pulse)=0
-
-.option method=gear maxord=2 reltol=1e-4 rshunt=1e13 trtol=1 itl1=1000 gmin=1e-15 klu
+.option method=gear maxord=2 reltol=1e-4 rshunt=1e13 trtol=1 itl1=1000 klu
 .control
 set vhalf = $&vhalf
 let cap = 5n * cap_scale

@@ -72,7 +72,7 @@ csite2 site2 0 1p
 csite3 site3 0 1p
 cpulse_lv pulse_lv 0 20f
 
-.option method=gear maxord=2 reltol=1e-4 rshunt=1e13 trtol=1 itl1=1000 gmin=1e-15 klu
+.option method=gear maxord=2 reltol=1e-4 rshunt=1e13 trtol=1 itl1=1000 klu
 .control
 set vhalf = $&vhalf
 set vsupply = $&vsupply

@@ -3,6 +3,8 @@
 .include ../src/idac.spice
 
 .param ibias_value=100n idac_code=127 cdac_code=205 ttrig=0.1u
+* current DAC well junctions, set by the slow bench
+.param wells=0
 .csparam vhalf='vdd/2'
 .csparam vsupply='vdd'
 
@@ -71,15 +73,11 @@ rsel1 sel_src sel1 1k
 * generator into 1 pF sites
 xdut vdd 0 vddl trig ibias vstart vstop idac0 idac1 idac2 idac3 idac4 idac5 idac6
 + cdac0 cdac1 cdac2 cdac3 cdac4 cdac5 cdac6 cdac7 sel0 sel1 site0 site1 site2 site3 pulse_lv pulsegen
++ idac_wells={wells}
 csite0 site0 0 1p
 csite1 site1 0 1p
 csite2 site2 0 1p
 csite3 site3 0 1p
 cpulse_lv pulse_lv 0 20f
 
-* idle state of the latch as a start for the operating point
-* With the wells in, Newton from all-zero failed every stepping method in a few of the
-* trim bench's operating points. Newton now starts these nodes in that state.
-.nodeset v(xdut.run)=0 v(xdut.pre)={vdd} v(xdut.setb)={vdd} v(xdut.reset)={vdd} v(xdut.pulse)=0
-
-.option method=gear maxord=2 reltol=1e-4 rshunt=1e13 trtol=1 itl1=1000 gmin=1e-15 klu
+.option method=gear maxord=2 reltol=1e-4 rshunt=1e13 trtol=1 itl1=1000 klu

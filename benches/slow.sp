@@ -25,7 +25,8 @@ let cap1 = 25u * cap_scale
 set cap127 = $&cap127
 set cap1 = $&cap1
 
-* code 127, about 100 us
+* code 127, about 100 us, with the current DAC wells
+alterparam wells = 1
 alterparam ttrig = 20u
 reset
 option chgtol=1e-16 abstol=1e-14 gmin=1e-15

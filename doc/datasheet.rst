@@ -136,9 +136,11 @@ output units in binary groups. Each unit is a 12u/2.6u PMOS source and a
 2u/0.45u cascode steering pair, which passes the unit current into RAMP or into
 VSTART. The steering pair sits in its own NWell on the source drain, so an off
 cascode's drain junction sees only the source drain less RAMP. That well's
-junction to the substrate (4.86 x 2.97 um a unit) is part of every
-whole-circuit simulation, as are the wells of the bias block's PMOS that sit
-on their own sources. At ff, 3.6 V and 70 C a unit's well leaks about 0.2 pA
+junction to the substrate (4.86 x 2.97 um a unit), and those of the bias
+block's PMOS that sit on their own sources, are simulated in the slow bench.
+The other benches leave them out, because with them the whole-circuit
+operating point failed in a few runs, and at 100 nA and 10 uA a well's
+leakage is below one part in 10^5 of the unit current. At ff, 3.6 V and 70 C a unit's well leaks about 0.2 pA
 (``benches/blocks/idac_well.sp``), so the wells move the slow range by
 little:
 
@@ -154,10 +156,12 @@ ff_cold   12.4413 ms         12.4381 ms         -0.268 %          -0.319 %
 The ratio is slow-range code 1 against 127 times its own code 127 width, at
 70 C, from the slow bench (schematic blocks, merged extracted cdac, revision
 094736d, the columns without wells with the wells taken out of the
-netlists). ss_hot and ss_cold are the same corner at 70 C. The slow bench
-sets gmin to 1e-15 S, because ngspice places gmin across each of the well
-diode's four junctions, and at the default 1e-12 S that alone stands for 8 to
-13 pA a well whatever its size.
+netlists). ss_hot and ss_cold are the same corner at 70 C. In that revision
+each well was the kit's isolation box with its inner well tied out, whose
+outer junction is the same NWell diode that the present netlist places in the
+level above. The slow bench runs at gmin 1e-15 S, because ngspice places
+gmin across each of the well diode's four junctions, and at the default
+1e-12 S that alone stands for 8 to 13 pA a well whatever its size.
 
 Ramp leakage
 ------------

@@ -787,11 +787,19 @@ CPU over the budget
    runs the fast range alone. The clean-clone run of revision 480f028 still
    took 184 minutes of CPU with both ranges in it.
 
-Operating point with the wells at the default gmin
-   With the plain NWell diodes in, the whole-circuit operating point at
-   ss_cold, current code 32, capacitor code 173 still failed every stepping
-   method at the default gmin, while 27 other operating points of the trim
-   bench at four corners and three mismatch samples converged. With gmin at
-   1e-15 all 28 converged (scratch decks from the trim runs). Every
-   simulation now runs at gmin 1e-15, which the slow bench already used and
-   which also keeps the wells from reading gmin as leakage.
+Operating point with the wells
+   With the plain NWell diodes in every whole-circuit bench, the operating
+   point still failed every stepping method in a few runs of each clean-clone
+   run: one of 36 with gmin at 1e-15 (trim, sample 2, current code 32,
+   revision 480f028) and four with gmin at 1e-15 and the latch's idle state
+   given as a nodeset (trim at ss_cold and samples 9 and 13, op bench at tt
+   and 0 C, revision 7f8ecfb). Scratch
+   decks of single failing cases converged with either remedy, so neither
+   was a cure. Without the wells the same benches had converged in every
+   clean-clone run before. The diodes are therefore switched by a parameter
+   of the current DAC, and only the slow bench sets it, for its code 127 and
+   code 1 pulses at 70 C, where a well's 0.2 pA is a part in 5,000 of the
+   unit current. In every other bench a well's leakage is below one part in
+   10^5 of the unit current and its 9 fF sits on a node that does not move.
+   The slow bench and the model's current bench run at gmin 1e-15, and the
+   other benches keep the default.

@@ -303,10 +303,14 @@ cases below. Each row gives the fix and the run that now covers it.
        from the well that the kit's rules need. The sign-off run refuses the
        kit's ``ddnwpsub`` in a cell netlist (open tool item ``well_diode``),
        so each well's node is a port of its cell and the diode sits in the
-       hand-written level above. The kit's isolation box, tried first as a
-       stand-in, broke the operating point in three of 28 trim runs.
+       hand-written level above. With the diodes in every bench the
+       whole-circuit operating point failed in one to four runs of each
+       clean-clone run, so only the slow bench switches them in, where their
+       leakage counts against the 1 nA unit (design notes, Operating point
+       with the wells).
      - slow bench at every corner with and without the wells,
-       ``benches/blocks/idac_well.sp``
+       ``benches/blocks/idac_well.sp``; the other benches do not simulate
+       the wells
    * - 26
      - The well leakage read 8 to 13 pA a well whatever its size, because
        ngspice puts gmin across each of the kit diode's four junctions. At

@@ -1,6 +1,6 @@
 * Current DAC, 7-bit binary p-type
 
-.subckt idac RAMP VSTART IBIAS PBIAS D0 D1 D2 D3 D4 D5 D6 VDD VSS
+.subckt idac RAMP VSTART IBIAS PBIAS D0 D1 D2 D3 D4 D5 D6 VDD VSS wells=0
 
 * diode-connected reference unit
 * The kit resistor ties the gate line to the reference drain, because a subcircuit
@@ -40,12 +40,16 @@ xb6 RAMP VSTART PBIAS GR6 GS6 VDD X6 idac_unit units=64
 
 * wells on their own sources, each with its junction to the substrate
 * The kit's NWell diode sits here and not in the leaf cells, because the sign-off
-* netlist check of a cell does not accept it. A steering pair's well is the smallest
+* netlist check of a cell does not accept it. Only the slow bench sets wells=1: with
+* the diodes in, the whole-circuit operating point failed in a few runs of every other
+* bench, while at 100 nA and 10 uA their leakage is far below one part in 10^5. A steering pair's well is the smallest
 * that the kit's rules allow around M2 and M3 with their shared source: 3.62 x 1.0 um
 * of Activ, an N+ tie 0.43 um below it (pSD.i1, pSD.d1) and 0.62 um of NWell round
 * both (NW.c1, NW.e1), so 4.86 x 2.97 um a unit. The bias wells follow the same rules
 * around their own Activ: M4 on N1 24 x 1.13 um, M6 and M11 on VCASC 24 x 6.94 um,
 * M9 on T2 and M10 on VF 5.68 x 1 um, M13 on VOFF 5.68 x 0.5 um, M14 on XO 1.96 x 1 um.
+
+.if (wells == 1)
 xwref XREF VSS ddnwpsub l=4.86u w=2.97u
 xw0 X0 VSS ddnwpsub l=4.86u w=2.97u mf=1
 xw1 X1 VSS ddnwpsub l=4.86u w=2.97u mf=2
@@ -60,5 +64,6 @@ xwt2 T2 VSS ddnwpsub l=6.92u w=2.97u
 xwvf VF VSS ddnwpsub l=6.92u w=2.97u
 xwoff VOFF VSS ddnwpsub l=6.92u w=2.47u
 xwxo XO VSS ddnwpsub l=3.20u w=2.97u
+.endif
 
 .ends idac

@@ -6,7 +6,7 @@
 .subckt pulsegen VDD VSS VDDL TRIG IBIAS VSTART VSTOP
 + IDAC0 IDAC1 IDAC2 IDAC3 IDAC4 IDAC5 IDAC6
 + CDAC0 CDAC1 CDAC2 CDAC3 CDAC4 CDAC5 CDAC6 CDAC7
-+ SEL0 SEL1 SITE0 SITE1 SITE2 SITE3 PULSE_LV
++ SEL0 SEL1 SITE0 SITE1 SITE2 SITE3 PULSE_LV idac_wells=0
 
 * code and select shifters
 xls_idac0 IDAC0 idac_h0 idac_hb0 VDD VDDL VSS ls_up
@@ -39,7 +39,7 @@ xlatch setb reset idac_h0 idac_h1 idac_h2 idac_h3 idac_h4 idac_h5 idac_h6 run pr
 
 * ramp core
 xbias nbias VDD VSS bias_gen
-xidac ramp_idac vstart_int IBIAS pbias idac_h0 idac_h1 idac_h2 idac_h3 idac_h4 idac_h5 idac_h6 VDD VSS idac
+xidac ramp_idac vstart_int IBIAS pbias idac_h0 idac_h1 idac_h2 idac_h3 idac_h4 idac_h5 idac_h6 VDD VSS idac wells={idac_wells}
 xcdac ramp vstart_int pre_cdac cdac_h0 cdac_h1 cdac_h2 cdac_h3 cdac_h4 cdac_h5 cdac_h6 cdac_h7 VSS cdac
 xcomp ramp_comp VSTOP reset nbias pbias VDD VSS comparator
 * ramp: idac drains to cdac top plates, 100 um Metal3 1 um
