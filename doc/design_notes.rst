@@ -673,9 +673,11 @@ Model agreement after the wells
 
    The same model bench fitted the slow range's bits 2.3 % high with the wells
    in, against 1.2 % without them, because its current bench ran at the
-   default gmin (Well leakage made by gmin). That bench now sets gmin to
-   1e-15 as the slow bench does, and the slow bits read 0.95 to 1.21 % high
-   (model bench, tt, revision b73e26e).
+   default gmin (Well leakage made by gmin). At gmin 1e-15 the slow bits read
+   0.95 to 1.21 % high (model bench, tt, revision b73e26e), but that bench's
+   operating point then failed at ss_cold in the clean-clone run of revision
+   f3e25f6. Its current DAC now has no wells (Operating point with the
+   wells), so it runs at the default gmin again.
 
 Model
 -----
@@ -801,5 +803,5 @@ Operating point with the wells
    code 1 pulses at 70 C, where a well's 0.2 pA is a part in 5,000 of the
    unit current. In every other bench a well's leakage is below one part in
    10^5 of the unit current and its 9 fF sits on a node that does not move.
-   The slow bench and the model's current bench run at gmin 1e-15, and the
-   other benches keep the default.
+   The slow bench runs at gmin 1e-15, and the other benches keep the
+   default.

@@ -317,7 +317,8 @@ cases below. Each row gives the fix and the run that now covers it.
        the default gmin the slow ratio moved by 0.7 % and the model fitted
        the slow bits 2.3 % high.
      - medium
-     - The slow bench and the model's current bench run at gmin 1e-15.
+     - The slow bench runs at gmin 1e-15, and the other benches leave the
+       wells out.
      - ``benches/blocks/idac_well.sp`` at both gmin values, slow bench,
        model bench
    * - 27

@@ -36,10 +36,8 @@ xbias nbias vdd 0 bias_gen
 xcomp ramp vstop reset nbias pbias vdd 0 comparator
 xcdac ramp vstart 0 0 0 0 0 0 0 0 0 0 cdac
 
-* absolute current tolerance and gmin of the slow bench
-* ngspice puts gmin across each of the four junctions of a current DAC well, which
-* at the default 1e-12 S reads about 1 % of a 1 nA unit as well leakage.
-.option abstol=1e-14 gmin=1e-15
+* absolute current tolerance of the slow benches
+.option abstol=1e-14
 
 .control
 set noinit
