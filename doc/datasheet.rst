@@ -137,7 +137,8 @@ output units in binary groups. Each unit is a 12u/2.6u PMOS source and a
 VSTART. The steering pair sits in its own NWell on the source drain, so an off
 cascode's drain junction sees only the source drain less RAMP. That well's
 junction to the substrate (4.86 x 2.97 um a unit), and those of the bias
-block's PMOS that sit on their own sources, are simulated in the slow bench.
+block's PMOS that sit on their own sources, are simulated in the slow bench
+and in the model's current bench.
 The other benches leave them out, because with them the whole-circuit
 operating point failed in a few runs, and at 100 nA and 10 uA a well's
 leakage is below one part in 10^5 of the unit current. At ff, 3.6 V and 70 C a unit's well leaks about 0.2 pA

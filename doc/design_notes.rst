@@ -676,8 +676,10 @@ Model agreement after the wells
    default gmin (Well leakage made by gmin). At gmin 1e-15 the slow bits read
    0.95 to 1.21 % high (model bench, tt, revision b73e26e), but that bench's
    operating point then failed at ss_cold in the clean-clone run of revision
-   f3e25f6. Its current DAC now has no wells (Operating point with the
-   wells), so it runs at the default gmin again.
+   f3e25f6, where its current DAC had no wells, and failed again there at
+   the default gmin (revision 5c74f1c, 1 nA, code 1, RAMP 1.9 V). With the
+   wells and gmin 1e-15 it had converged at every corner in two clean-clone
+   runs, so that bench switches the wells in as the slow bench does.
 
 Model
 -----
@@ -799,9 +801,10 @@ Operating point with the wells
    decks of single failing cases converged with either remedy, so neither
    was a cure. Without the wells the same benches had converged in every
    clean-clone run before. The diodes are therefore switched by a parameter
-   of the current DAC, and only the slow bench sets it, for its code 127 and
+   of the current DAC, and the slow bench sets it for its code 127 and
    code 1 pulses at 70 C, where a well's 0.2 pA is a part in 5,000 of the
-   unit current. In every other bench a well's leakage is below one part in
+   unit current. The model's current bench sets it too (Model agreement after
+   the wells). In every other bench a well's leakage is below one part in
    10^5 of the unit current and its 9 fF sits on a node that does not move.
-   The slow bench runs at gmin 1e-15, and the other benches keep the
-   default.
+   The slow bench and the model's current bench run with the wells at gmin
+   1e-15, and the other benches keep the default.

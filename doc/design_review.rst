@@ -305,8 +305,8 @@ cases below. Each row gives the fix and the run that now covers it.
        so each well's node is a port of its cell and the diode sits in the
        hand-written level above. With the diodes in every bench the
        whole-circuit operating point failed in one to four runs of each
-       clean-clone run, so only the slow bench switches them in, where their
-       leakage counts against the 1 nA unit (design notes, Operating point
+       clean-clone run, so only the slow bench and the model's current bench
+       switch them in, where their leakage counts against the 1 nA unit (design notes, Operating point
        with the wells).
      - slow bench at every corner with and without the wells,
        ``benches/blocks/idac_well.sp``; the other benches do not simulate
@@ -317,8 +317,8 @@ cases below. Each row gives the fix and the run that now covers it.
        the default gmin the slow ratio moved by 0.7 % and the model fitted
        the slow bits 2.3 % high.
      - medium
-     - The slow bench runs at gmin 1e-15, and the other benches leave the
-       wells out.
+     - The slow bench and the model's current bench run at gmin 1e-15, and
+       the other benches leave the wells out.
      - ``benches/blocks/idac_well.sp`` at both gmin values, slow bench,
        model bench
    * - 27

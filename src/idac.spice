@@ -40,9 +40,9 @@ xb6 RAMP VSTART PBIAS GR6 GS6 VDD X6 idac_unit units=64
 
 * wells on their own sources, each with its junction to the substrate
 * The kit's NWell diode sits here and not in the leaf cells, because the sign-off
-* netlist check of a cell does not accept it. Only the slow bench sets wells=1: with
-* the diodes in, the whole-circuit operating point failed in a few runs of every other
-* bench, while at 100 nA and 10 uA their leakage is far below one part in 10^5. A steering pair's well is the smallest
+* netlist check of a cell does not accept it. The slow bench and the model's current
+* bench set wells=1. With the diodes in, the whole-circuit operating point failed in a
+* few runs of the other benches, where their leakage is below one part in 10^5. A steering pair's well is the smallest
 * that the kit's rules allow around M2 and M3 with their shared source: 3.62 x 1.0 um
 * of Activ, an N+ tie 0.43 um below it (pSD.i1, pSD.d1) and 0.62 um of NWell round
 * both (NW.c1, NW.e1), so 4.86 x 2.97 um a unit. The bias wells follow the same rules

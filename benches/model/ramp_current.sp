@@ -31,13 +31,15 @@ rd5 d5_src d5 2k
 rd6 d6_src d6 2k
 
 * blocks on RAMP: current DAC, comparator with its bias, cdac at code 0 with the precharge open
-xdac ramp vstart ibias pbias d0 d1 d2 d3 d4 d5 d6 vdd 0 idac
+xdac ramp vstart ibias pbias d0 d1 d2 d3 d4 d5 d6 vdd 0 idac wells=1
 xbias nbias vdd 0 bias_gen
 xcomp ramp vstop reset nbias pbias vdd 0 comparator
 xcdac ramp vstart 0 0 0 0 0 0 0 0 0 0 cdac
 
-* absolute current tolerance of the slow benches
-.option abstol=1e-14
+* absolute current tolerance and gmin of the slow bench, which also runs the wells
+* Without the wells the operating point at ss_cold, 1 nA, code 1, RAMP 1.9 V failed every
+* stepping method (revision 5c74f1c), while with them it converged at every corner.
+.option abstol=1e-14 gmin=1e-15
 
 .control
 set noinit
