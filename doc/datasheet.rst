@@ -92,9 +92,9 @@ You must observe these conditions:
   unit charges with its own transconductance.
 * VSTART, VSTOP and IBIAS may be present before the supplies. With them
   applied before a 10 us ramp of VDD and VDDL, no site rose above
-  {PU_QUIET} of the supply before the first trigger, and a fast-range
-  pulse triggered 5 us after VDD passed 90 % was within {PU_ERROR} of a
-  settled pulse, worst over the corners (``benches/powerup.sp``, {CI_RUN}).
+  0.50 % of the supply before the first trigger, and a fast-range
+  pulse triggered 5 us after VDD passed 90 % was within 0.025 % of a
+  settled pulse, worst over the corners (``benches/powerup.sp``, the clean-clone CI run of revision 3e7c98c).
   A middle-range pulse triggered 60 us after was within 0.002 % at tt (the
   same bench at revision 018a73d, which also ran the middle range). The slow
   range was not run this way, so allow its 2.2 ms start-up before the first
@@ -258,9 +258,9 @@ width rises with the capacitor code, only the neighbour on the side of 1 us
 can be closer, so measure that one and keep the closer of the two. You can skip
 the neighbour when the predicted width is within a quarter of the fitted step
 (a) of 1 us, because with the DNL within 0.5 LSB no step is shorter than half of
-a. In the CI run of revision f7925ad the trim bench chose capacitor code 190
-at tt, 172 at ss_hot, 173 at ss_cold and 211 at ff_cold (schematic blocks,
-extracted cdac), and 187 to 195 over the 20 mismatch samples at tt.
+a. In the clean-clone CI run of revision 3e7c98c the trim bench chose capacitor code 190 at tt,
+172 at ss_hot, 173 at ss_cold and 211 at ff_cold (schematic blocks, extracted
+cdac), and 186 to 195 over the 20 mismatch samples at tt.
 
 On silicon the trim search logic (``rtl/trim_search.sv``, 1.2 V standard
 cells) finds the code from PULSE_LV. You set the middle range and current
@@ -288,7 +288,7 @@ error      output     High after a search that timed out, until the next
 PULSE_LV is synchronised in two flip-flops on each clock edge, and the pulse is
 counted on both edges, in steps of 2.5 ns. A trial bit is kept when the count
 is at most 400 half periods (1 us). One capacitor code moves a 1 us width
-by {STEP_RANGE}, so a count step of 2.5 ns is about half a code. When the
+by 4.4 to 5.4 ns at the trimmed codes of the four corners (the trim bench's fitted step, the clean-clone CI run of revision 3e7c98c), so a count step of 2.5 ns is about half a code. When the
 trigger is locked to the clock every count has the same phase and can be off
 by up to one step, and ls_down's skew between rising and falling delays adds
 to that (it is kept within 0.5 ns). A decision can therefore be wrong only
@@ -312,20 +312,21 @@ The testbench (``tb/trim_search_tb.sv``) runs the logic on the real-number
 model. The logic bench first fits the model at tt from the model bench's block
 benches in the same run (schematic blocks, extracted cdac). It then writes two
 spreads of that plant: the cdac capacitances times 1.13 with the delays and
-switch resistances times 1.5, and times 0.87 with 0.7. At revision 8749072
-(``signoff sim logic``) the fitted plant trimmed to code 189 and the spreads to
-166 and 219, beyond the 171 to 211 of the corners in the Model records. In that
-run the bench passed 30 cases with no failed check and a code error of 0. Its
+switch resistances times 1.5, and times 0.87 with 0.7. In the clean-clone CI run of revision 3e7c98c the bench
+passed 30 cases with 0 failed checks and a code error of 0 (misses: none). Its
 cases cover triggers locked to the clock, offset from it and scattered, bit
 weights with mismatch, codes at both ends, a start during a pulse, PULSE_LV
 stuck high, current code 0, TRIG stopped, and runts seen by the falling-edge
 synchroniser alone. The reset test (``tb/run_reset.sh``) runs on the RTL and on
-the netlist that Yosys maps to the kit's cells, with the kit's cell models. At
-the same revision both views had no unknown output. The stock OpenROAD flow
-(``bash flow/run.sh``, revision 79fc208) routed the logic with no violation,
-499 cells in 8,490 um2 without fillers, with a worst setup slack of 0.371 ns
-(slow corner) and a worst hold slack of 0.119 ns (fast corner) at 200 MHz with
-a 5 % derate.
+the netlist that Yosys maps to the kit's cells, with the kit's cell models. In
+the same run it saw 0 unknown outputs on the RTL and 0 on the gates. With
+the state register's reset deleted (planted fault ``missing_state_reset``) the
+RTL still shows none, while the gates show unknown outputs. The stock OpenROAD
+flow (``bash flow/run.sh``) routed the logic with 0 violations, 499 cells in
+8,499 um2 without fillers. Each corner is timed on its own extraction with
+the kit's rules, the slow corner at maximum and the fast corner at minimum RC.
+The slow corner had 0.104 ns of setup slack and 0.278 ns of hold slack, the
+fast corner 1.318 ns and 0.112 ns, at 200 MHz with a 5 % derate.
 
 Width jitter
 ------------
@@ -410,18 +411,17 @@ The benches are in ``benches/model``. The model bench (``scripts/model_bench.py`
 bench ``model`` of the sign-off configuration) runs them at its corner, fits
 the parameters, runs the model in Icarus to find its own trimmed capacitor code
 and the INL, and then runs the whole transistor circuit at that capacitor code
-at middle code 127 and fast code 127. In the runs of revision 070dd05
-(``signoff sim model`` at each corner, schematic blocks with the extracted
-cdac) it gave:
+at middle code 127 and fast code 127. In the clean-clone CI run of revision 3e7c98c
+(schematic blocks with the extracted cdac) it gave:
 
 =======  ====  ==========  ==========  =========  =========  =========  =========  ==========
 Corner   Code  Middle,     Middle,     Agreement  Fast,      Fast,      Fast       INL
                model       transistor             model      trans.     agreement
 =======  ====  ==========  ==========  =========  =========  =========  =========  ==========
-tt       189   0.99953 us  0.99618 us  0.34 %     10.355 ns  10.216 ns  1.36 %     0.131 LSB
-ss_hot   171   0.99711 us  0.99419 us  0.29 %     10.038 ns  9.894 ns   1.45 %     0.136 LSB
-ss_cold  172   0.99855 us  0.99572 us  0.28 %     10.253 ns  10.148 ns  1.04 %     0.134 LSB
-ff_cold  211   0.99846 us  0.99803 us  0.04 %     10.475 ns  10.370 ns  1.01 %     0.123 LSB
+tt       189   0.99915 us  0.99598 us  0.32 %     10.351 ns  10.214 ns  1.35 %     0.131 LSB
+ss_hot   172   1.00286 us  0.99923 us  0.36 %     10.089 ns  9.941  ns  1.50 %     0.134 LSB
+ss_cold  172   0.99819 us  0.99553 us  0.27 %     10.249 ns  10.146 ns  1.02 %     0.134 LSB
+ff_cold  211   0.99821 us  0.99781 us  0.04 %     10.473 ns  10.368 ns  1.01 %     0.123 LSB
 =======  ====  ==========  ==========  =========  =========  =========  =========  ==========
 
 Both agreements are rows of the sign-off configuration with a limit of 2 %.
@@ -506,7 +506,7 @@ the ramp current's drop on the closed precharge switch.
 
 .. image:: fast_pulse.png
 
-{LOGIC_RESULTS}
+The trim search logic's figures from the clean-clone CI run of revision 3e7c98c are given under Trim.
 
 The step of every whole-circuit simulation is capped and set by gear
 integration of order 2 with a tight truncation-error tolerance (design notes,
