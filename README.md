@@ -98,14 +98,15 @@ The plot below is the first pulse of the main bench at tt, written by
 
 ### Simulation cost
 
-The CI run of revision f7925ad on a clean clone took 1,089 s (18.2 minutes) on
-8 cores, and its user CPU time was 110.4 minutes (`times` at the end of
-`.ci/run`). `signoff run signoff/pulsegen.toml` took 1,050 s of it, including
-the three planted faults (281 s: the main bench at tt, the model bench at four
-corners and the logic testbench), and the capacitor DAC's configuration 12 s.
-A middle-range pulse of the trim bench costs 1,290 to 1,400 accepted steps,
-and a slow-range pulse up to 3,630 steps. The main bench runs its eleven
-pulses in one transient.
+The CI run of revision 3e7c98c on a clean clone took 2,214 s (36.9 minutes) on
+8 cores, and its user CPU time was 143.4 minutes (`times` at the end of
+`.ci/run`). `signoff run signoff/pulsegen.toml` took 2,132 s of it, including
+the four planted faults (319 s), and the capacitor DAC's configuration 29 s.
+The wall time is over the 30 minutes that CI aims at: the bench runs summed to
+14,068 s of wall time against 143 minutes of CPU, so the eight runs at a time
+did not each get a whole core on this machine. A middle-range pulse of the trim
+bench costs 1,300 to 1,410 accepted steps, and a slow-range pulse up to 3,650
+steps. The main bench runs its eleven pulses in one transient.
 
 <!-- cost table: written by scripts/run_cost.py, do not edit by hand -->
 Wall seconds of each bench run of configuration `signoff/pulsegen.toml` in the CI run (.ci/run on a clean clone) of revision 3e7c98c on 2026-12-24, one ngspice thread a run (the flow runs on two cores).
