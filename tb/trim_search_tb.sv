@@ -417,17 +417,22 @@ module trim_search_tb;
 
   always @(posedge pulse_lv) lv_rises++;
 
-  task automatic run_timeout_case(input string name, input string how);
-    int rises;
-    realtime started;
-    realtime ended;
-
+  // Open a case whose pulse the bench makes itself, once PULSE_LV is low
+  task automatic begin_plant_case(input string name, input bit pulse_made_here);
     case_name = name;
     case_failures = 0;
     cases++;
     wait_pulse_low();
     made = 1'b0;
-    made_on = (how == "stuck");
+    made_on = pulse_made_here;
+  endtask
+
+  task automatic run_timeout_case(input string name, input string how);
+    int rises;
+    realtime started;
+    realtime ended;
+
+    begin_plant_case(name, how == "stuck");
     if (how == "idac0") idac_code = 7'd0;
     timeout_expected = 1'b1;
     trig_first = 5.0 * $ceil(($realtime + 100.0) / 5.0) + HALF_PERIOD + 1.3;
@@ -476,12 +481,7 @@ module trim_search_tb;
     logic [7:0] code_then;
     int found;
 
-    case_name = name;
-    case_failures = 0;
-    cases++;
-    wait_pulse_low();
-    made = 1'b0;
-    made_on = 1'b1;
+    begin_plant_case(name, 1'b1);
     @(negedge clk) start = 1'b1;
     @(posedge clk);
     #1 start = 1'b0;
