@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
-SPICE_CELLS := idac_unit
+SPICE_CELLS := idac_array
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS) $(SPICE_CELLS)))
 
 .PHONY: all clean
@@ -19,7 +19,7 @@ build/%.spice: xschem/%.sch | build
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
 
 # copy a hand-written leaf cell
-build/idac_unit.spice: src/idac_unit.spice | build
+build/idac_array.spice: src/idac_array.spice | build
 	cp $< $@
 
 build:
@@ -39,22 +39,22 @@ main: all
 	python3 scripts/plot_main.py build/signoff/pulsegen.sim.main/spec/main/tt/main_sites.txt doc/main_pulse.png
 
 .PHONY: layout
-# drawn capacitor DAC from its Magic script
+# drawn capacitor DAC and current DAC array from their Magic scripts
 all: layout
-layout: build/layout/cdac.gds
+layout: build/layout/cdac.gds build/layout/idac_array.gds
 # Magic exits 0 even when the script stops on a Tcl error, so remove the old
 # layout first, let the script write a partial name, and rename it only when
 # the log shows no error and the script's last line.
-build/layout/cdac.gds: layout/cdac.tcl | build
+build/layout/%.gds: layout/%.tcl | build
 	@mkdir -p build/layout
-	rm -f $@ build/layout/cdac_partial.gds build/layout/magic.log
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/cdac.tcl < /dev/null > magic.log 2>&1
-	@if grep -i -n "error" build/layout/magic.log; then \
-	  echo "Magic reported an error in layout/cdac.tcl, see build/layout/magic.log"; exit 1; fi
-	@grep -q "^cdac written to cdac_partial.gds" build/layout/magic.log || { \
-	  echo "layout/cdac.tcl did not finish, see build/layout/magic.log"; exit 1; }
-	@test -s build/layout/cdac_partial.gds || { echo "no layout from layout/cdac.tcl, see build/layout/magic.log"; exit 1; }
-	mv build/layout/cdac_partial.gds $@
+	rm -f $@ build/layout/$*_partial.gds build/layout/$*.log
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../$< < /dev/null > $*.log 2>&1
+	@if grep -i -n "error" build/layout/$*.log; then \
+	  echo "Magic reported an error in $<, see build/layout/$*.log"; exit 1; fi
+	@grep -q "^$* written to $*_partial.gds" build/layout/$*.log || { \
+	  echo "$< did not finish, see build/layout/$*.log"; exit 1; }
+	@test -s build/layout/$*_partial.gds || { echo "no layout from $<, see build/layout/$*.log"; exit 1; }
+	mv build/layout/$*_partial.gds $@
 
 .PHONY: layout_picture
 # picture of the drawn capacitor DAC for the documents
