@@ -57,9 +57,10 @@ build/layout/%.gds: layout/%.tcl | build
 	mv build/layout/$*_partial.gds $@
 
 .PHONY: layout_picture
-# picture of the drawn capacitor DAC for the documents
-layout_picture: build/layout/cdac.gds
+# pictures of the drawn blocks for the documents
+layout_picture: build/layout/cdac.gds build/layout/idac_array.gds
 	python3 scripts/plot_layout.py build/layout/cdac.gds doc/cdac_layout.png
+	python3 scripts/plot_layout.py build/layout/idac_array.gds doc/idac_layout.png
 
 .PHONY: step-check
 # each whole-circuit bench at typical with its step cap as set and halved
@@ -133,3 +134,13 @@ build/extracted/cdac.spice: build/layout/cdac.gds build/cdac.spice
 	@test -s $@ || { echo "no extraction of the capacitor DAC"; exit 1; }
 build/extracted/cdac_merged.spice: build/extracted/cdac.spice scripts/merge_mim.py
 	python3 scripts/merge_mim.py $< $@
+
+.PHONY: idac_merged
+# extracted current DAC array with the units of each bit merged into one device
+all: idac_merged
+idac_merged: build/extracted/idac_array_merged.spice
+build/extracted/idac_array.spice: build/layout/idac_array.gds build/idac_array.spice
+	signoff extract signoff/idac.toml idac_array
+	@test -s $@ || { echo "no extraction of the current DAC array"; exit 1; }
+build/extracted/idac_array_merged.spice: build/extracted/idac_array.spice scripts/merge_units.py
+	python3 scripts/merge_units.py $< $@

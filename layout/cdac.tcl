@@ -201,7 +201,7 @@ rect m6 [expr {8 * $pitch_x + $contact_inset}] [expr {-$pitch_y + $plate - $cont
 # Gate contacts line up at device_y, and the switch grows towards the array.
 proc draw_switch {bit units x column half top_row} {
     global switch_cell pitch_x pitch_y device_y vstart_y lane_first lane_step
-    global lane_width jog_top jog_step bus_first bus_step
+    global lane_width jog_top jog_step bus_first bus_step centre_x bus_end
 
     set height [expr {0.5 * $units + 0.55}]
     place $switch_cell($units) $x $device_y 1.13 $height $half
@@ -225,6 +225,10 @@ proc draw_switch {bit units x column half top_row} {
     rect m2 $gx [expr {$bus - 0.15}] [expr {$gx + 0.3}] [expr {$device_y + 0.26}] $half
     rect via1 $gx $device_y [expr {$gx + 0.3}] [expr {$device_y + 0.26}] $half
     rect via2 $gx [expr {$bus - 0.15}] [expr {$gx + 0.3}] [expr {$bus + 0.15}] $half
+    set right [expr {$half ? 2 * $centre_x - $gx : $gx + 0.3}]
+    if {![info exists bus_end($half,$bit)] || $right > $bus_end($half,$bit)} {
+        set bus_end($half,$bit) $right
+    }
 
     # lane from the channel, jogged over the first drain and dropped onto the bar
     set lane [lane_of $bit]
@@ -283,14 +287,18 @@ proc mirror_y {y} {
     global centre_y
     return [expr {2 * $centre_y - $y}]
 }
+# Each bus ends just past its last gate, and a half with no switch of a bit
+# gets no bus. Buses across the whole row put up to 600 times the gate area
+# of Metal3 on the single bit 0 and bit 1 switches (Ant.b allows 200).
 foreach side {0 1} {
     for {set bit 0} {$bit < 8} {incr bit} {
+        if {![info exists bus_end($side,$bit)]} { continue }
         set bus [expr {$bus_first - $bit * $bus_step}]
         set join_x [expr {$row_left + $bit * 1.2}]
         set y1 [expr {$bus - 0.15}]
         set y2 [expr {$bus + 0.15}]
         if {$side} { lassign [list [mirror_y $y2] [mirror_y $y1]] y1 y2 }
-        rect m3 $join_x $y1 $row_right $y2
+        rect m3 $join_x $y1 [expr {$bus_end($side,$bit) + 0.3}] $y2
         rect via2 $join_x $y1 [expr {$join_x + 0.3}] $y2
     }
     set y1 $vstart_y

@@ -1,4 +1,4 @@
-"""Generates doc/cdac_layout.png, a picture of the drawn capacitor DAC."""
+"""Picture of a drawn block for the documents"""
 
 import sys
 
@@ -7,9 +7,12 @@ import klayout.lay as lay
 
 # layers shown, in drawing order: (layer, datatype, colour)
 LAYERS = [
+    (31, 0, 0xe0e0b0),   # NWell
     (1, 0, 0x30a030),    # Activ
     (5, 0, 0xd02020),    # GatPoly
     (8, 0, 0x2050d0),    # Metal1
+    (30, 0, 0x20a0a0),   # Metal3
+    (50, 0, 0xa05020),   # Metal4
     (67, 0, 0xc09020),   # Metal5
     (36, 0, 0x8040c0),   # MIM
     (126, 0, 0x909090),  # TopMetal1

@@ -7,7 +7,7 @@
 .param vsupply=3.6
 .temp 70
 
-.include ../../build/idac_unit.spice
+.include ../../build/idac_array.spice
 .include ../../build/idac_bias.spice
 .include ../../build/cdac.spice
 .include ../../build/comparator.spice
@@ -58,15 +58,15 @@ foreach level 0.8 1.0 1.85
   echo "$level 0 $&idac_pa $&cdac_pa $&comp_pa $&total_pa"
 
   * one off cascode on RAMP, by mechanism (every unit is alike; bit 0 is one unit)
-  let ids_pa = @n.xdac.xb0.xm2.nsg13_hv_pmos[ids] * 1e12
-  let igidl_pa = @n.xdac.xb0.xm2.nsg13_hv_pmos[igidl] * 1e12
-  let ijd_pa = @n.xdac.xb0.xm2.nsg13_hv_pmos[ijd] * 1e12
-  let vgs = @n.xdac.xb0.xm2.nsg13_hv_pmos[vgs]
-  let vds = @n.xdac.xb0.xm2.nsg13_hv_pmos[vds]
-  let source_drain = v(xdac.xb0.x) - v(vss)
+  let ids_pa = @n.xdac.xarray.xu0_0.xm2.nsg13_hv_pmos[ids] * 1e12
+  let igidl_pa = @n.xdac.xarray.xu0_0.xm2.nsg13_hv_pmos[igidl] * 1e12
+  let ijd_pa = @n.xdac.xarray.xu0_0.xm2.nsg13_hv_pmos[ijd] * 1e12
+  let vgs = @n.xdac.xarray.xu0_0.xm2.nsg13_hv_pmos[vgs]
+  let vds = @n.xdac.xarray.xu0_0.xm2.nsg13_hv_pmos[vds]
+  let source_drain = v(xdac.x0) - v(vss)
   let off_level = v(xdac.voff) - v(vss)
   let cascode_level = v(xdac.vcasc) - v(vss)
-  echo "  off cascode xb0.xm2 (one unit): channel $&ids_pa pA, gidl $&igidl_pa pA, drain junction $&ijd_pa pA, vgs $&vgs V, vds $&vds V"
+  echo "  off cascode xu0_0.xm2 (one unit): channel $&ids_pa pA, gidl $&igidl_pa pA, drain junction $&ijd_pa pA, vgs $&vgs V, vds $&vds V"
   echo "  source drain $&source_drain V, off level $&off_level V, VCASC $&cascode_level V"
 
   * code 1 leaks what is left after the unit moved from VSTART to RAMP

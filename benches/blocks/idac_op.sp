@@ -7,7 +7,7 @@
 .param vsupply=3.6
 .temp 70
 
-.include ../../build/idac_unit.spice
+.include ../../build/idac_array.spice
 .include ../../build/idac_bias.spice
 .include ../../src/idac.spice
 
@@ -46,7 +46,7 @@ foreach bias 10u 1u 350n 300n 250n 100n 10n 1n
   reset
   op
   let ratio = vramp#branch / (127 * $bias)
-  echo "$bias $&ratio $&v(pbias) $&v(xdac.vcasc) $&v(xdac.voff) $&v(xdac.xbias.vg) $&v(xdac.xbias.vf) $&v(xdac.xbias.xo) $&v(xdac.xref.x) $&v(xdac.xb6.x)"
+  echo "$bias $&ratio $&v(pbias) $&v(xdac.vcasc) $&v(xdac.voff) $&v(xdac.xbias.vg) $&v(xdac.xbias.vf) $&v(xdac.xbias.xo) $&v(xdac.xref) $&v(xdac.x6)"
 end
 .endc
 .end

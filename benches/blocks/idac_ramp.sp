@@ -7,7 +7,7 @@
 .param vsupply=3.3
 .temp 27
 
-.include ../../build/idac_unit.spice
+.include ../../build/idac_array.spice
 .include ../../build/idac_bias.spice
 .include ../../src/idac.spice
 
