@@ -102,7 +102,8 @@ RESULTS_RUN ?= the last signoff run in build/signoff
 results:
 	python3 scripts/results_table.py --run "$(RESULTS_RUN)" --document README.md \
 	  --config signoff/pulsegen.toml --values build/signoff/pulsegen/spec/values.csv \
-	  --config signoff/cdac.toml --values build/signoff/cdac/spec/values.csv
+	  --config signoff/cdac.toml --values build/signoff/cdac/spec/values.csv \
+	  --config signoff/idac.toml --values build/signoff/idac/spec/values.csv
 	python3 scripts/run_cost.py build/signoff/pulsegen --page README.md \
 	  --note "Wall seconds of each bench run of configuration \`signoff/pulsegen.toml\` in $(RESULTS_RUN), one ngspice thread a run."
 

@@ -353,6 +353,79 @@ VSTART bar drop
    and a 5.0 um riser, in room that Metal1 did not use, give 3.1 and 3.8 mV at
    the same area, with DRC, LVS and the rule script clean.
 
+Current DAC array layout
+------------------------
+
+Metal2 and Metal4 minimum area
+   The first drawing of ``layout/idac_array.tcl`` failed M2.d 317 times and
+   M4.d 6 times. The Metal2 pads under the VDD via stacks (0.2 x 0.3 um) and
+   the short RAMP taps were below the minimum area, and so were the edge
+   lines that serve a single row. The pads are now 0.75 um tall, every tap is
+   at least 0.8 um long and every edge line at least 0.8 um long.
+
+Antenna ratio of the capacitor DAC's small bits
+   The kit's antenna deck, which the sign-off does not run, found three
+   small-bit code switches of the capacitor DAC over Ant.b, with Metal3
+   ratios of 305, 305 and 605 against 200. Every Metal3 gate bus of a bit
+   ran the whole switch row, so bit 0 carried two full buses on one
+   0.225 um2 gate. Each bus now ends 0.3 um past its last gate, and a half
+   of the array with no switch of a bit has no bus of that bit. The ratios
+   fell to 158 and 159 with no new device, so the schematic and the DNL are
+   unchanged (0.196 LSB at tt, 0.216 LSB at ff_cold). An antenna diode was
+   not used, because the kit's ``dantenna`` leaks about 10 nA at 3.3 V in
+   its model.
+
+Antenna bench without the cell's netlist
+   The sign-off refused the first antenna bench with "the command of bench
+   antenna never read $SIGNOFF_NETLIST". ``scripts/antenna.py`` now takes
+   the cell's netlist and checks that it defines the top cell, as the rule
+   script does. The kit's deck exits 1 both on violations and on a failure,
+   so the script judges the run by the deck's last log line and its report,
+   not by the exit code.
+
+Linearity bench on the extracted array
+   The first linearity bench solved all 128 codes. From the default start,
+   Newton overshot PBIAS to a NaN and gmin stepping took about 600
+   iterations a code, which a nodeset on PBIAS, VCASC and VOFF brought to
+   about 45. ngspice 45 falls back to a transient when an operating point
+   fails, and in one trial that returned 12.1 uA at code 64 instead of
+   6.32 uA, so the bench switches the fallback off with ``optran`` and reads
+   a sentinel value unless the point solved. A failed point still leaves a
+   new, empty plot, and a vector first made in an operating point's plot is
+   lost when that plot is destroyed. The loop variables are therefore made
+   in the constant plot first. Even so, 128 points took 3.5 minutes a
+   sample on the extracted array, about 70 minutes of CPU for the 20
+   samples of the row. The bench now solves code 0, each bit alone and four
+   full codes (63, 127, 85 and 42), builds every other code from the bits'
+   steps and fails when a full code differs from the sum of its bits by
+   more than 0.005 LSB. On the extracted array at tt the four full codes
+   agree with their sums within 2e-6 LSB, and a run takes 44 s with its
+   extraction.
+
+Ramp capacitance of the drawn array
+   With the array extracted, the fast bench at tt predicted a trimmed code
+   of 183 where the schematic array had given 190, and the untrimmed width
+   error of code 127 rose from 7.55 to 11.1 % (``signoff sim
+   signoff/pulsegen.toml fast --corner tt``, revision d808c1c with the
+   merged and the unmerged extraction, against revision 55a74c5). Magic's
+   extraction put 319 fF of wiring on RAMP, 220 fF of it to VSTART, whose
+   Metal3 track ran beside the RAMP track at 0.22 um in every row. RAMP now
+   runs on Metal4, one minimum-width line on the shared edge of each pair of
+   rows with no neighbour on its layer, the Metal3 track under it is left
+   empty, and each unit's RAMP tap rises straight over its drain column, which
+   removes a Metal1 strap that ran under the VSTART track. The RAMP edge line
+   is the outermost one at its side, with 1.06 um to the next. The extracted
+   wiring on RAMP fell to 101 fF (29 fF to VSS, 17 fF each to X6 and VSTART)
+   in the same area. Putting VSTART on the empty Metal3 track gave 143 fF,
+   because that track lies beside the Metal4 line's via pads.
+
+Reference tap after the RAMP move
+   With the RAMP tap moved over the drain column, the reference unit's tap
+   down to PBIAS crossed the X strap and LVS found PBIAS shorted to XREF. The
+   reference's tap now jogs on the empty Metal3 track to the old tap column.
+   The first jog's Metal2 end came within 0.165 um of the facing row's RAMP
+   tap (M2.b, 0.21 um) and was shortened to the via.
+
 Whole generator
 ---------------
 

@@ -12,7 +12,7 @@ set track_step 0.42
 set track_width 0.2
 
 # tap columns inside a unit, by the pin they serve
-array set slot {ramp 0.36 gr 0.77 pbias 1.18 x 3.65 gs 5.8 vstart 6.21}
+array set slot {ramp 2.82 gr 0.77 pbias 1.18 x 3.65 gs 5.8 vstart 6.21}
 
 # paint a rectangle in um
 proc rect {layer x1 y1 x2 y2} {
@@ -98,10 +98,9 @@ rect m1 5.41 10.775 6.05 10.935
 rect m1 5.75 10.775 6.05 11.075
 rect via1 5.8 10.825 6 11.025
 
-# RAMP drain up and across to its pad
+# RAMP drain straight up to its pad
 rect m1 2.79 10.565 3.05 11.375
-rect m1 0.31 11.075 3.05 11.375
-rect via1 0.36 11.125 0.56 11.325
+rect via1 2.82 11.125 3.02 11.325
 
 # VSTART drain down and across to its pad
 rect m1 4.45 8.825 4.71 9.705
@@ -118,6 +117,9 @@ array set pin_y {ramp 11.225 gr 9.345 pbias 0.305 x 6.875 gs 10.925 vstart 8.975
 
 # Track of every net in a unit row. Codes 0 to 6 are the bits and 7 the
 # reference, whose cascode gates are VCASC and VOFF and whose X is XREF.
+# RAMP has no track here, and track 27 stays empty so that no Metal3 line runs
+# beside the RAMP line on Metal4 at the row edge. Only the reference unit jogs
+# along it.
 proc track_of {net code} {
     switch $net {
         pbias { return 0 }
@@ -126,7 +128,6 @@ proc track_of {net code} {
         gs { return [expr {11 + $code}] }
         x { if {$code == 7} { return 1 } else { return [expr {19 + $code}] } }
         vstart { return 26 }
-        ramp { return 27 }
     }
 }
 proc track_y {track} {
@@ -225,6 +226,43 @@ proc tap {column row pin track} {
     row_rect via2 $row $x [expr {$ty - 0.1}] [expr {$x + 0.2}] [expr {$ty + 0.1}]
 }
 
+# RAMP tap up to Metal4 on the top edge of its row
+# Each row pair faces across its top edge, so the two rows share one RAMP line
+# there, clear of every Metal3 track. The Metal3 pad is only long enough for
+# the minimum area.
+proc ramp_tap {column row} {
+    global slot pin_y pitch_x pitch_y
+    set x [expr {$column * $pitch_x + $slot(ramp)}]
+    set edge $pitch_y
+    row_rect m2 $row $x [expr {$pin_y(ramp) - 0.15}] [expr {$x + 0.2}] [expr {$edge + 0.15}]
+    row_rect via2 $row $x [expr {$edge - 0.1}] [expr {$x + 0.2}] [expr {$edge + 0.1}]
+    row_rect m3 $row [expr {$x - 0.26}] [expr {$edge - 0.1}] [expr {$x + 0.46}] [expr {$edge + 0.1}]
+    row_rect via3 $row $x [expr {$edge - 0.1}] [expr {$x + 0.2}] [expr {$edge + 0.1}]
+    return [format %.3f [row_y $row $edge]]
+}
+
+# Reference RAMP-side drain over to PBIAS. A tap straight down would cross the
+# X strap, so it jogs on Metal3 along the empty top track to the free column at
+# the left of the unit, where it drops to the PBIAS track.
+set drop_x 0.36
+proc reference_drain {column row} {
+    global slot pin_y pitch_x drop_x
+    set left [expr {$column * $pitch_x}]
+    set x [expr {$left + $slot(ramp)}]
+    set drop [expr {$left + $drop_x}]
+    set jog [track_y 27]
+    set bottom [track_y [track_of pbias 7]]
+    # widened to enclose its via from the sides, since a longer end would come
+    # too near the RAMP tap of the facing row
+    row_rect m2 $row [expr {$x - 0.05}] [expr {$pin_y(ramp) - 0.15}] [expr {$x + 0.25}] [expr {$jog + 0.1}]
+    row_rect via2 $row $x [expr {$jog - 0.1}] [expr {$x + 0.2}] [expr {$jog + 0.1}]
+    row_rect m3 $row [expr {$drop - 0.05}] [expr {$jog - 0.1}] [expr {$x + 0.25}] [expr {$jog + 0.1}]
+    row_rect via2 $row $drop [expr {$jog - 0.1}] [expr {$drop + 0.2}] [expr {$jog + 0.1}]
+    row_rect m2 $row $drop [expr {$bottom - 0.15}] [expr {$drop + 0.2}] [expr {$jog + 0.15}]
+    row_rect via2 $row $drop [expr {$bottom - 0.1}] [expr {$drop + 0.2}] [expr {$bottom + 0.1}]
+    return $drop
+}
+
 # taps of every unit, and the reach of every track in its row
 for {set row 0} {$row < $rows} {incr row} {
     for {set column 0} {$column < $columns} {incr column} {
@@ -232,7 +270,8 @@ for {set row 0} {$row < $rows} {incr row} {
         set core_row [expr {$row - 1}]
         set dummy [expr {$core_column < 0 || $core_column > 15 || $core_row < 0 || $core_row > 7}]
         if {$dummy} {
-            # every terminal of a dummy on VDD
+            # Every terminal of a dummy on VDD. Its RAMP tap crosses the X strap,
+            # which is on VDD too.
             foreach pin {ramp gr pbias x gs vstart} {
                 tap $column $row $pin [track_of vdd 0]
             }
@@ -248,9 +287,21 @@ for {set row 0} {$row < $rows} {incr row} {
             set targets [list ramp ramp gr gr gs gs vstart vstart pbias pbias x x]
         }
         foreach {pin net} $targets {
+            if {$net eq "ramp"} {
+                set ramp_y [ramp_tap $column $row]
+                set tap_x [expr {$column * $pitch_x + $slot(ramp)}]
+                if {![info exists ramp_low($ramp_y)] || $tap_x < $ramp_low($ramp_y)} {
+                    set ramp_low($ramp_y) $tap_x
+                }
+                continue
+            }
             set track [track_of $net $code]
-            tap $column $row $pin $track
-            set tap_x [expr {$column * $pitch_x + $slot($pin)}]
+            if {$pin eq "ramp"} {
+                set tap_x [reference_drain $column $row]
+            } else {
+                tap $column $row $pin $track
+                set tap_x [expr {$column * $pitch_x + $slot($pin)}]
+            }
             set key $row,$net,$code
             if {![info exists reach_low($key)] || $tap_x < $reach_low($key)} {
                 set reach_low($key) $tap_x
@@ -263,13 +314,14 @@ for {set row 0} {$row < $rows} {incr row} {
 }
 
 # Edge lines on Metal4 over the dummy columns: gate lines at the left, X,
-# supply and output lines at the right.
+# supply and output lines at the right. RAMP comes first at the right, so its
+# row lines reach it without a crossing, and two empty places keep it apart.
 proc line_x {net code} {
     global array_right
     if {$net eq "gr" || $net eq "gs"} {
         return [expr {0.3 + 0.42 * ($net eq "gs" ? 8 + $code : $code)}]
     }
-    set index [lsearch {x0 x1 x2 x3 x4 x5 x6 x7 vstart ramp pbias vdd} $net$code]
+    set index [lsearch {ramp - - x0 x1 x2 x3 x4 x5 x6 x7 vstart pbias vdd} $net$code]
     return [expr {$array_right - 7.2 + 0.42 * $index}]
 }
 
@@ -291,6 +343,13 @@ foreach key [array names reach_low] {
     set x [line_x $net $code]
     lappend line_rows($net$code) [track $row [track_of $net $code] $reach_low($key) $reach_high($key) $x]
     set line_at($net$code) $x
+}
+
+# RAMP lines on Metal4 from the first tap to the edge line
+set line_at(ramp) [line_x ramp ""]
+foreach y [array names ramp_low] {
+    rect m4 [expr {$ramp_low($y) - 0.05}] [expr {$y - 0.1}] [expr {$line_at(ramp) + 0.2}] [expr {$y + 0.1}]
+    lappend line_rows(ramp) $y
 }
 
 # VDD track across every row, dummies included
