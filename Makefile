@@ -45,10 +45,10 @@ layout: build/layout/cdac.gds build/layout/idac_array.gds
 # Magic exits 0 even when the script stops on a Tcl error, so remove the old
 # layout first, let the script write a partial name, and rename it only when
 # the log shows no error and the script's last line.
-build/layout/%.gds: layout/%.tcl | build
+build/layout/%.gds: layout/%.tcl layout/kit_cells.tcl | build
 	@mkdir -p build/layout
 	rm -f $@ build/layout/$*_partial.gds build/layout/$*.log
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../$< < /dev/null > $*.log 2>&1
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/$*.tcl < /dev/null > $*.log 2>&1
 	@if grep -i -n "error" build/layout/$*.log; then \
 	  echo "Magic reported an error in $<, see build/layout/$*.log"; exit 1; fi
 	@grep -q "^$* written to $*_partial.gds" build/layout/$*.log || { \

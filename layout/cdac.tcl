@@ -83,26 +83,10 @@ proc place {cell x y width height {half 0}} {
     }
 }
 
-# label a port on metal
-proc port_label {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
+# port labels and kit cells
+source [file join [file dirname [info script]] kit_cells.tcl]
 
 # generate the kit cells once
-set scratch_count 0
-proc make_cell {generator args} {
-    global scratch_count
-    incr scratch_count
-    cellname create scratch$scratch_count
-    load scratch$scratch_count
-    box values 0 0 0 0
-    magic::gencell $generator device {*}$args
-    return [instance list celldef device]
-}
 
 set unit_cell [make_cell sg13g2::cap_cmim w 6.4 l 6.4 nx 1 ny 1 doports 0]
 foreach units {1 2 4 8} {

@@ -26,26 +26,10 @@ proc place {cell x y} {
     getcell $cell
 }
 
-# label a port on metal
-proc port_label {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
+# port labels and kit cells
+source [file join [file dirname [info script]] kit_cells.tcl]
 
 # generate the kit cells once
-set scratch_count 0
-proc make_cell {generator args} {
-    global scratch_count
-    incr scratch_count
-    cellname create scratch$scratch_count
-    load scratch$scratch_count
-    box values 0 0 0 0
-    magic::gencell $generator device {*}$args
-    return [instance list celldef device]
-}
 
 set source_cell [make_cell sg13g2::sg13_hv_pmos w 6 l 2.6 nf 2 guard 0 conn_gates 1 \
     topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 doports 0]

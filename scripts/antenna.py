@@ -8,7 +8,7 @@ import sys
 import tempfile
 import xml.etree.ElementTree as ET
 
-import klayout.db as db
+import layout_rules
 
 DECK = os.path.join("libs.tech", "klayout", "tech", "drc", "run_drc.py")
 DEFAULT_KIT = "ihp-sg13g2"
@@ -38,34 +38,18 @@ def say(text):
 
 
 def check_layout(path, top_name):
-    if not os.path.isfile(path):
-        raise AntennaError(f"no layout file {path}")
-    with open(path, "rb") as stream:
-        if stream.read(4) != b"\x00\x06\x00\x02":
-            raise AntennaError(f"{path} is not a GDS stream (it does not begin with a HEADER record)")
-    layout = db.Layout()
     try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise AntennaError(f"{path} cannot be read: {error}") from None
-
-    tops = [cell.name for cell in layout.top_cells()]
-    if top_name is None:
-        if len(tops) != 1:
-            raise AntennaError(f"{path} has {len(tops)} top cells ({', '.join(tops) or 'none'}), so name one with --top")
-        return tops[0]
-    if layout.cell(top_name) is None:
-        raise AntennaError(f"{path} has no cell {top_name} (top cells: {', '.join(tops) or 'none'})")
-    return top_name
+        layout, cell = layout_rules.read_layout(path, top_name)
+    except layout_rules.LayoutError as error:
+        raise AntennaError(str(error)) from None
+    return cell.name
 
 
 def check_netlist(path, top_name):
-    if not os.path.isfile(path):
-        raise AntennaError(f"no netlist file {path}")
-    with open(path, errors="replace") as stream:
-        text = stream.read()
-    if not re.search(rf"(?im)^\s*\.subckt\s+{re.escape(top_name)}\s", text):
-        raise AntennaError(f"netlist {path} defines no subcircuit {top_name}, so the layout is not the cell signed off")
+    try:
+        layout_rules.check_netlist(path, top_name)
+    except layout_rules.LayoutError as error:
+        raise AntennaError(str(error)) from None
 
 
 def find_deck(kit):

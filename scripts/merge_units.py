@@ -4,31 +4,13 @@ import argparse
 import re
 import sys
 
+from merge_mim import join_lines, number
+
 TRANSISTORS = {"sg13_hv_pmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_lv_nmos"}
 OTHER_DEVICES = {"cap_cmim", "cap_rfcmim", "rppd", "rsil", "rhigh", "ntap1", "ptap1",
                  "dantenna", "dpantenna", "ddnwpsub", "npn13G2", "npn13G2l", "npn13G2v"}
 SIZE = ("w", "l", "ng")
 JUNCTION = ("ad", "pd", "as", "ps", "pre_layout")
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-
-
-def number(text):
-    """Value of a SPICE number such as 6.4u, 1e-6 or 2meg."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?", text.strip().lower())
-    if not match:
-        raise ValueError(f"not a number: {text!r}")
-    return float(match.group(1)) * SCALES.get(match.group(2) or "", 1.0)
-
-
-def join_lines(text):
-    """Logical lines, with continuation lines joined to the line above."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-    return lines
 
 
 def read_transistor(line):
