@@ -75,12 +75,12 @@ You must observe these conditions:
 * The trigger period must exceed the width plus 100 ns.
 * Change the codes and SEL only between pulses. After an IDAC code change,
   wait for the code-to-trigger settling time before the next trigger. In the
-  middle range the RAMP current is within 0.1 % of its final value 2.6 us
-  after a change from 63 to 64 (schematic, tt,
-  ``benches/blocks/idac_code_step.sp``, revision d7815be), and a trigger
-  100 ns after that
-  change gave a width 0.09 % short of the settled one in the main bench at
-  tt. In the slow range the same step took 0.85 ms to 0.1 % before the
+  middle range the RAMP current is within 0.1 % of its final value 6.0 us
+  after a change from 63 to 64 (extracted array, tt,
+  ``benches/blocks/idac_code_step.sp`` run by hand with the extracted array
+  in place of the schematic one, at the revision of this page), and a
+  trigger 100 ns after that change gives a width within 0.5 % of the settled
+  one in the main bench at every corner (README, the main function rows). In the slow range the same step took 0.85 ms to 0.1 % before the
   off-level node VOFF was given its present hold capacitor, and it has not
   been measured since, so allow 1 ms.
 * After a range change or at power-up, start from the new operating point.
@@ -119,7 +119,7 @@ Parameter                           Value
 Trigger period                      at least the width plus 100 ns
 Re-arm after the end of a pulse     34.8 ns (tt, latch bench)
 TRIG to SITE rising                 1.07 ns (tt, model bench)
-Code-to-trigger settling, middle    2.6 us to 0.1 % (tt)
+Code-to-trigger settling, middle    6.0 us to 0.1 % (tt)
 Code-to-trigger settling, slow      allow 1 ms (not measured since VOFF's change)
 Start-up of RAMP current, fast      2.3 us to 1 %, worst corner
 Start-up of RAMP current, middle    33 us to 1 %, worst corner
@@ -132,13 +132,16 @@ Current DAC
 -----------
 
 The current DAC holds one diode-connected reference unit on IBIAS and 127
-output units in binary groups. Each unit is a 12u/2.6u PMOS source and a
-2u/0.45u cascode steering pair, which passes the unit current into RAMP or into
-VSTART. The steering pair sits in its own NWell on the source drain, so an off
-cascode's drain junction sees only the source drain less RAMP. That well's
-junction to the substrate (4.86 x 2.97 um a unit), and those of the bias
-block's PMOS that sit on their own sources, are simulated in the slow bench
-and in the model's current bench.
+output units in binary groups, drawn as one array (Current DAC layout). Each
+unit is a 12u/2.6u PMOS source and a 2u/0.45u cascode steering pair, which
+passes the unit current into RAMP or into VSTART. The units of a bit share
+their source drain, and the steering pairs sit in NWells on it, so an off
+cascode's drain junction sees only the source drain less RAMP. Those wells'
+junctions to the substrate (5.52 x 2.24 um a unit, as drawn), and those of the
+bias block's PMOS that sit on their own sources, are simulated in the slow
+bench and in the model's current bench. Each bit's source drain is a port of
+the array (X0 to X6, and XREF for the reference), so that the level above can
+hold these junctions.
 The other benches leave them out, because with them the whole-circuit
 operating point failed in a few runs, and at 100 nA and 10 uA a well's
 leakage is below one part in 10^5 of the unit current. At ff, 3.6 V and 70 C a unit's well leaks about 0.2 pA
@@ -464,6 +467,14 @@ Characterizing Ferroelectric Devices*, section II, with these changes:
   The units of bits 4 to 7 are also wired alike. Bits 0 to 3 share two
   half-columns and carry more bottom-plate wire for each unit (Capacitor DAC
   layout). The schematic has the same 32 slices.
+* The current DAC is drawn as one array of 128 equal units in a ring of
+  dummies, common-centroid by bit with the reference at the centre, and the
+  units of a bit share their source drain (Current DAC layout). Each steering
+  pair sits in an NWell on that source drain. The two drawn arrays take
+  43,964 um2 (capacitor DAC) and 17,345 um2 (current DAC), 0.061 mm2
+  together, before the shifters, the comparator, the bias blocks, the latch,
+  the driver and the mux, which are not drawn yet. The published generator's
+  whole channel takes 0.051 mm2 (its performance comparison table).
 * The unit bias is 10 uA, 100 nA or 1 nA directly, and the capacitor DAC is
   sized for a nominal 12.7 pF (code about 203), so the trim has about 20 % of
   range on each side.
@@ -479,10 +490,11 @@ Results
 
 The results, with the corner and the run that made each figure, are in the
 table of the README, which is written from the run by ``make results``. The
-whole-circuit figures come from the schematic of every block with estimated
-wire loads and the capacitor DAC extracted from its layout. The DNL, the
-area and the layout rule figures come from the extracted or drawn capacitor
-DAC alone. The block figures at the crossing corners are in the record of the
+whole-circuit figures come from the schematic of every other block with
+estimated wire loads, and the capacitor DAC and the current DAC array
+extracted from their layouts in the same run. The DNL, the INL, the areas,
+the antenna counts and the layout rule figures come from the extracted or
+drawn arrays alone. The block figures at the crossing corners are in the record of the
 crossing runs, which is written by ``make crossings``.
 
 The curves below come from the CI run of revision f7925ad (``.ci/run`` on a
@@ -609,3 +621,86 @@ The ramp rises at about 100 mV/ns in the fast range, so the old lift
 shortened the fast-range pulse by about 0.3 ns (3 %) and the present one by
 0.03 ns. The present lift is below the 6.4 mV that the 5 ohm limit on the
 VSTART source allows at 1.27 mA.
+
+Current DAC layout
+------------------
+
+The current DAC array is drawn by ``layout/idac_array.tcl`` as 18 x 10 equal
+units of 7.5 x 12.155 um: a core of 16 x 8 units, which holds the 127 output
+units and the reference, inside a ring of 52 dummy units. Each unit has its
+12u/2.6u source as two 6 um fingers in an NWell on VDD, and its steering pair
+as two fingers of 1 um each in a well of its own on the bit's source drain.
+Every other row is mirrored, so the sources of two rows share one VDD well.
+The array with its substrate tie ring is 17,345 um2 in a box of 140.3 um by 123.6 um
+(figure ``idac_array.area_um2`` of the idac configuration). The 128 real
+units fill 24.4 % of it with gate, and the dummies another 9.9 %.
+The picture is drawn by ``make layout_picture``.
+
+.. image:: idac_layout.png
+
+The core is common-centroid by bit. Bit 6 fills a checkerboard, and bit 5
+takes half of the other cells, so both spread over the whole array. Bits 1 to
+4 keep to the middle rows, and the reference and bit 0 take the two centre
+cells of one diagonal. Every bit is placed in pairs turned by 180 degrees
+about the array centre, so the centroids of bits 1 to 6 fall exactly on the
+centre, and the reference and bit 0 are placed symmetrically about it. A
+linear gradient of threshold or of the source drains' IR drop therefore
+cancels in every bit but bit 0, whose single unit sits one cell from the
+reference.
+
+Every unit is the same cell with six Metal2 taps (RAMP, GR, PBIAS, X, GS and
+VSTART) at the same places. Each row carries 28 Metal3 tracks over its
+devices, one for every net of every bit, and a unit's taps differ only in the
+track that they reach. The Metal1 of the source columns covers both gate
+fingers of every unit, so the gate line PBIAS is shielded from the tracks
+above, whose gate lines swing by about a volt on every code change (design
+notes, Gate line kicked by a code step). Metal4 lines at the sides of the
+array join the rows and hold the ports. The dummies tie every terminal to VDD, so they carry no
+current and LVS drops them.
+
+The linearity is measured on the extracted array with every unit's own
+mismatch draw (``benches/current.sp``, the idac configuration's ``current``
+bench, middle range, RAMP at 1.3 V). The bench solves code 0, each bit alone
+and four full codes, builds every code from its bits' steps, and fails when a
+full code differs from the sum of its bits by more than 0.005 LSB. The table
+gives the worst INL against the end-point line and the worst DNL over the 20
+samples at tt in the clean-clone CI run of revision 329af27. In every sample
+the four full codes agreed with the sums of their bits within 1.1e-6 LSB.
+
+=============================  =======================  ============  ==========
+Figure                         Worst                    Best          Limit
+=============================  =======================  ============  ==========
+INL, codes 0 to 127            0.281 LSB (sample 7)     0.104 LSB     0.5 LSB
+DNL, 127 steps                 0.468 LSB (sample 7)     0.083 LSB     none
+Code 127, middle range         12.451 to 13.278 uA      12.706 uA     none
+                                                        (no mismatch)
+Code 127, fast range           1263.4 to 1283.6 uA      1270.2 uA     none
+Code 127, slow range           124.6 to 134.2 nA        127.55 nA     none
+=============================  =======================  ============  ==========
+
+The spread of the full-scale current comes mostly from the single reference
+unit, whose error scales every code alike and is trimmed out with the
+capacitor code. The INL and DNL measure the output units against each other.
+
+Without mismatch the extracted array reads an INL of 5e-7 LSB and 12.706 uA
+at code 127 of the middle range, 1270.2 uA in the fast range and 127.55 nA in
+the slow range (tt, ``signoff sim signoff/idac.toml current --corner tt
+--samples 0`` at revision d808c1c).
+
+The whole-circuit benches simulate the extracted array with the devices of
+each bit merged into one of m units (``scripts/merge_units.py``), which keeps
+the bit's spread summed (the kit divides it by sqrt(m W L)) and the device
+count of the schematic. The merge takes 1,080 transistor fingers to 48 and
+drops the 312 fingers of the dummies. With the merged and with the full
+extraction, the fast bench at tt gave the same code 127 width of 10.143 ns.
+
+The kit's antenna deck finds no gate over its ratios in either drawn block,
+and the layout rules that the project measures hold (README, results of the
+idac configuration).
+
+RAMP runs on Metal4 through the array, one minimum-width line on the shared
+edge of each pair of rows with no neighbour on its layer, so the array adds
+101 fF of wiring to RAMP in Magic's extraction (29 fF of it to VSS). With
+RAMP on a Metal3 track beside VSTART it was 319 fF, which lengthened the
+untrimmed middle-range width by about 3 % (design notes, Ramp capacitance of
+the drawn array).

@@ -426,6 +426,36 @@ Reference tap after the RAMP move
    The first jog's Metal2 end came within 0.165 um of the facing row's RAMP
    tap (M2.b, 0.21 um) and was shortened to the via.
 
+Gate line kicked by a code step
+   The first clean-clone CI run with both arrays extracted (revision 329af27)
+   failed the main function at every corner. The pulse triggered 100 ns after
+   the current code changed from 63 to 64 was shorter than the settled one by
+   0.80 % at tt, 0.57 % at ss_hot, 0.64 % at ss_cold and 1.12 % at ff_cold,
+   against 0.5 %, where the schematic array had given 0.09 % at tt.
+   ``benches/blocks/idac_code_step.sp`` with the extracted array showed why.
+   PBIAS fell 4.9 mV during the change and was still 1.7 mV low 0.5 us later
+   (schematic 0.6 and 0.07 mV), which at 100 nA left the RAMP current 3.8 %
+   high, and the reference restores the gate line only with its time constant
+   of about 5 us. The GR and GS tracks on Metal3 ran over the source gates,
+   so GR6 coupled 18.9 fF into PBIAS and GS6 1.8 fF, and a code change left a
+   net charge on PBIAS. VOFF also fell by 0.32 V (0.1 V in the schematic),
+   because its 45 um hold capacitor now charged the tracks as well as the
+   cascode gates, and the gate lines at the off level pulled PBIAS down
+   through their coupling until VOFF recovered.
+
+   Laying each bit's GR and GS tracks side by side was tried first. It
+   balanced their coupling into PBIAS (16.9 and 20.1 fF for bit 6) but
+   coupled the two tracks by 191 fF, which doubled the charge taken from
+   VOFF, and the current 100 ns after the change was further off (+9.5 %
+   against +7.4 %). The source columns' Metal1 now covers both gate fingers
+   of every unit up to the gate ends, which cut GR6's coupling into PBIAS to
+   2.0 fF and the net charge of the 63 to 64 step from 8.2 to 0.9 fC, and
+   the VOFF hold capacitor is 100 um square, a MIM that fits over the current
+   DAC array. In the block bench the current 0.5 us after the change is then
+   0.4 % high and after 2 us 0.14 % (schematic 0.2 and 0.12 %). The covering
+   Metal1 raises PBIAS's wiring to VDD from 0.63 to 0.97 pF, 3 % of the gate
+   line.
+
 Whole generator
 ---------------
 

@@ -49,8 +49,12 @@ place $ramp_cell 1.32 9.015
 place $start_cell 2.98 9.015
 
 # source columns out to the VDD ties at both cell edges
+# Each column also covers the gate beside it, so the Metal3 tracks above, whose
+# gate lines swing by a volt on every code change, do not couple into PBIAS.
 rect m1 0 0.665 0.9 6.525
 rect m1 6.6 0.665 7.5 6.525
+rect m1 0.9 0.7 3.4 7.0
+rect m1 4.1 0.7 6.6 7.0
 
 # source gate pad for the PBIAS tap
 rect m1 1.13 0.155 1.43 0.455

@@ -127,10 +127,10 @@ C {lab_pin.sym} 500 400 0 0 {name=l56 lab=VCASC}
 C {lab_pin.sym} 540 430 0 1 {name=l57 lab=VCASC}
 C {lab_pin.sym} 540 400 0 1 {name=l58 lab=XO}
 T {cascode replica: XO copies the source drain of a unit} 500 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 400 0 0 {name=C2 model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 400 0 0 {name=C2 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 370 0 1 {name=l59 lab=VOFF}
 C {lab_pin.sym} 780 430 0 1 {name=l60 lab=VDD}
-T {cmim 45u square: supplies the gate charge of 127 turn-offs} 760 445 0 0 0.2 0.2 {}
+T {cmim 100u square, over the current DAC array: supplies the gate and track charge of 127 turn-offs} 760 445 0 0 0.2 0.2 {}
 T {with a sag near 0.1 V} 760 465 0 0 0.2 0.2 {}
 T {bottom plate on VDD so VOFF starts high at power-up, because M12 alone} 760 485 0 0 0.2 0.2 {}
 T {charges it at a fraction of a unit current while the VSTART side takes the unit currents} 760 505 0 0 0.2 0.2 {}

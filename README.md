@@ -34,8 +34,9 @@ from the `spec/values.csv` files of one `signoff run` of each configuration.
 Its caption names that run. Each row gives the worst value over the corners
 and samples with the run it came from, the typical value, and the view. The
 whole-circuit benches simulate every block from its schematic netlist with
-estimated wire loads, except the capacitor DAC, which is extracted from its
-drawn layout in the same run. Corner names: tt is 3.3 V and 27 C, ss_hot
+estimated wire loads, except the capacitor DAC and the current DAC array,
+which are extracted from their drawn layouts in the same run (view
+"extracted cdac, idac_array"). Corner names: tt is 3.3 V and 27 C, ss_hot
 3.0 V and 70 C, ss_cold 3.0 V and 0 C, ff_cold 3.6 V and 0 C, and a suffix
 such as `_temp_70` moves a corner to that temperature. A row with no value is
 open, with the reason from `signoff/pending`.
@@ -91,6 +92,14 @@ run), the 244.9 um by 179.5 um bounding box of the array with its switches and t
 
 ![Drawn capacitor DAC](doc/cdac_layout.png)
 
+The drawn current DAC array is shown below. Its area is 17,345 um2 (figure
+`idac_array.area_um2` of the idac configuration in the same CI run), the
+140.3 um by 123.6 um box of 18 x 10 units with the substrate tie ring. The
+128 real units fill 24.4 % of it with gate and the 52 dummies another 9.9 %.
+Both arrays together take 0.061 mm2.
+
+![Drawn current DAC array](doc/idac_layout.png)
+
 The plot below is the first pulse of the main bench at tt, written by
 `make main` at revision 0887273 (schematic blocks, extracted cdac).
 
@@ -143,7 +152,9 @@ each configuration:
     make
     signoff run signoff/pulsegen.toml
 
-The second takes about 18 minutes on 8 cores. It also runs the model bench at
+The drawn arrays have configurations of their own, `signoff/cdac.toml` and
+`signoff/idac.toml`, which run in a few minutes. The generator's run takes
+most of CI's time (Simulation cost). It also runs the model bench at
 every corner, the trim search's testbench and reset test in Icarus, and the
 OpenROAD flow of the trim search, which needs the flow under `$FLOW_HOME`
 (`/opt/orfs/flow` by default), Icarus Verilog, Yosys and OpenROAD.
@@ -190,14 +201,17 @@ the model records:
 
     make plots
 
-Write the results table of this page from the last `signoff run` of both
-configurations:
+Write the results table of this page from the last `signoff run` of every
+configuration:
 
     make results
 
 `make` alone netlists every schematic into `build/`, copies the hand-written
-current DAC unit there, and draws the capacitor
-DAC into `build/layout/cdac.gds`. CI (`.ci/run`) netlists
+current DAC array there, draws the capacitor DAC and the current DAC array
+into `build/layout/`, and extracts both arrays with their units merged for the
+whole-circuit benches (`build/extracted/cdac_merged.spice` and
+`build/extracted/idac_array_merged.spice`). `make layout_picture` draws the
+pictures of both arrays below. CI (`.ci/run`) netlists
 from source, runs `signoff run` on every configuration in `signoff/`, prints
 `signoff/pending` and runs `make test`.
 
@@ -206,8 +220,8 @@ from source, runs `signoff run` on every configuration in `signoff/`, prints
 | Folder | Contents |
 |---|---|
 | xschem/ | Leaf cells, one schematic each |
-| src/ | Current DAC unit, current DAC and top level in SPICE, with estimated wire loads |
-| layout/ | Magic script that draws the capacitor DAC |
+| src/ | Current DAC array, current DAC and top level in SPICE, with estimated wire loads between the blocks |
+| layout/ | Magic scripts that draw the capacitor DAC and the current DAC array |
 | benches/ | Decks of the specification rows, bench models of the site devices, the crossing configuration |
 | benches/blocks/ | Block testbenches used while sizing, run by hand and by `make crossings` |
 | benches/model/ | Block and whole-circuit decks of the model bench |
@@ -215,6 +229,6 @@ from source, runs `signoff run` on every configuration in `signoff/`, prints
 | rtl/ | Trim search logic |
 | tb/ | Testbench and reset test of the trim search, width sweep of the model |
 | flow/ | OpenROAD flow script, configuration and constraints of the trim search |
-| scripts/ | Pulse measurement of the main bench and its plot, the model bench and its fit, the model records, the jitter estimate, the crossing runs and their table, the layout rule measurements, the layout picture, the datasheet plots, the results table and the cost table |
+| scripts/ | Pulse measurement of the main bench and its plot, the model bench and its fit, the model records, the jitter estimate, the crossing runs and their table, the layout rule and antenna measurements, the merges of the extracted arrays, the layout pictures, the datasheet plots, the results table and the cost table |
 | signoff/ | Sign-off configuration, locked limits and the list of open items |
 | tests/ | Tests of the measurements, test cases and planted faults |
