@@ -456,6 +456,22 @@ Gate line kicked by a code step
    Metal1 raises PBIAS's wiring to VDD from 0.63 to 0.97 pF, 3 % of the gate
    line.
 
+Step collapse at ss_cold
+   With the source gates covered and the larger VOFF capacitor, the
+   clean-clone CI run of revision c9db420 lost every ss_cold run that ends a
+   middle-range pulse on the trim fit's capacitor codes: the trim and fast
+   benches at 1.266 us and the model bench's transistor deck at 1.087 us
+   stopped with "Timestep too small ... trouble with node xdut.site0_mux",
+   the unselected site's mux output. The same deck, copied out of that run
+   and run alone, failed the same way with the charge tolerance at its
+   default of 1e-14 C and also with itl4 raised to 100, abstol at 1e-13 or
+   gmin at 1e-15, and finished with chgtol at 5e-15 or below (middle width
+   0.99700 us at code 172 in 1,620 steps). Every whole-circuit run now takes
+   chgtol 5e-15 from the sign-off configuration. At 1e-16, the value that the
+   slow bench sets for its own pulses, the fast bench took twice the steps
+   (2,950 against 1,365 a fit pulse at tt). The same tt deck gave 1,364 steps
+   at the default and 2,197 at 1e-15, with widths within 0.002 %.
+
 Whole generator
 ---------------
 
