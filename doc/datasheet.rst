@@ -86,15 +86,17 @@ You must observe these conditions:
 * After a range change or at power-up, start from the new operating point.
   The RAMP current comes within 1 % of its final value 2.3 us after the
   later of supply and IBIAS in the fast range, 33 us in the middle range and
-  2.2 ms in the slow range, worst over the corners (schematic,
-  ``benches/idac_startup.sp``, revision b51c09a). The middle and slow figures
+  2.2 ms in the slow range, worst over the corners (schematic blocks with
+  both arrays extracted, ``benches/idac_startup.sp``, the clean-clone CI run
+  of revision dee9460). The middle and slow figures
   are set by the gate line of the current DAC, whose 10 to 12 pF the reference
   unit charges with its own transconductance.
 * VSTART, VSTOP and IBIAS may be present before the supplies. With them
   applied before a 10 us ramp of VDD and VDDL, no site rose above
   0.50 % of the supply before the first trigger, and a fast-range
   pulse triggered 5 us after VDD passed 90 % was within 0.025 % of a
-  settled pulse, worst over the corners (``benches/powerup.sp``, the clean-clone CI run of revision 3e7c98c).
+  settled pulse, worst over the corners (``benches/powerup.sp``, the
+  clean-clone CI run of revision dee9460).
   A middle-range pulse triggered 60 us after was within 0.002 % at tt (the
   same bench at revision 018a73d, which also ran the middle range). The slow
   range was not run this way, so allow its 2.2 ms start-up before the first
@@ -261,9 +263,11 @@ width rises with the capacitor code, only the neighbour on the side of 1 us
 can be closer, so measure that one and keep the closer of the two. You can skip
 the neighbour when the predicted width is within a quarter of the fitted step
 (a) of 1 us, because with the DNL within 0.5 LSB no step is shorter than half of
-a. In the clean-clone CI run of revision 3e7c98c the trim bench chose capacitor code 190 at tt,
-172 at ss_hot, 173 at ss_cold and 211 at ff_cold (schematic blocks, extracted
-cdac), and 186 to 195 over the 20 mismatch samples at tt.
+a. In the clean-clone CI run of revision dee9460 the trim bench chose capacitor
+code 190 at tt, 172 at ss_hot, 173 at ss_cold and 211 at ff_cold (schematic
+blocks, extracted cdac and current DAC array), and 179 to 195 over the 20
+mismatch samples at tt. The corners' codes are those that the schematic
+current DAC gave.
 
 On silicon the trim search logic (``rtl/trim_search.sv``, 1.2 V standard
 cells) finds the code from PULSE_LV. You set the middle range and current
@@ -315,8 +319,12 @@ The testbench (``tb/trim_search_tb.sv``) runs the logic on the real-number
 model. The logic bench first fits the model at tt from the model bench's block
 benches in the same run (schematic blocks, extracted cdac). It then writes two
 spreads of that plant: the cdac capacitances times 1.13 with the delays and
-switch resistances times 1.5, and times 0.87 with 0.7. In the clean-clone CI run of revision 3e7c98c the bench
-passed 30 cases with 0 failed checks and a code error of 0 (misses: none). Its
+switch resistances times 1.5, and times 0.87 with 0.7. In the clean-clone CI run of revision dee9460 the bench
+passed 30 cases with 0 failed checks and a largest code error of 1 (misses:
+none). The tt plant with the trigger locked to the clock found 188 where 189
+is best (995.5 against 1000.4 ns), and so did the spread plant with the
+trigger offset, which is within the one code that a locked trigger allows
+(the plant of revision 3e7c98c had given 0 in every case). Its
 cases cover triggers locked to the clock, offset from it and scattered, bit
 weights with mismatch, codes at both ends, a start during a pulse, PULSE_LV
 stuck high, current code 0, TRIG stopped, and runts seen by the falling-edge
@@ -414,17 +422,18 @@ The benches are in ``benches/model``. The model bench (``scripts/model_bench.py`
 bench ``model`` of the sign-off configuration) runs them at its corner, fits
 the parameters, runs the model in Icarus to find its own trimmed capacitor code
 and the INL, and then runs the whole transistor circuit at that capacitor code
-at middle code 127 and fast code 127. In the clean-clone CI run of revision 3e7c98c
-(schematic blocks with the extracted cdac) it gave:
+at middle code 127 and fast code 127. In the clean-clone CI run of revision
+dee9460 (schematic blocks with the extracted cdac and current DAC array) it
+gave:
 
 =======  ====  ==========  ==========  =========  =========  =========  =========  ==========
 Corner   Code  Middle,     Middle,     Agreement  Fast,      Fast,      Fast       INL
                model       transistor             model      trans.     agreement
 =======  ====  ==========  ==========  =========  =========  =========  =========  ==========
-tt       189   0.99915 us  0.99598 us  0.32 %     10.351 ns  10.214 ns  1.35 %     0.131 LSB
-ss_hot   172   1.00286 us  0.99923 us  0.36 %     10.089 ns  9.941  ns  1.50 %     0.134 LSB
-ss_cold  172   0.99819 us  0.99553 us  0.27 %     10.249 ns  10.146 ns  1.02 %     0.134 LSB
-ff_cold  211   0.99821 us  0.99781 us  0.04 %     10.473 ns  10.368 ns  1.01 %     0.123 LSB
+tt       189   1.00045 us  0.99735 us  0.31 %     10.367 ns  10.230 ns  1.35 %     0.131 LSB
+ss_hot   171   0.99776 us  0.99540 us  0.24 %     10.048 ns  9.892  ns  1.58 %     0.136 LSB
+ss_cold  172   0.99958 us  0.99700 us  0.26 %     10.267 ns  10.146 ns  1.18 %     0.134 LSB
+ff_cold  211   0.99981 us  0.99915 us  0.07 %     10.492 ns  10.387 ns  1.01 %     0.123 LSB
 =======  ====  ==========  ==========  =========  =========  =========  =========  ==========
 
 Both agreements are rows of the sign-off configuration with a limit of 2 %.
@@ -518,7 +527,7 @@ the ramp current's drop on the closed precharge switch.
 
 .. image:: fast_pulse.png
 
-The trim search logic's figures from the clean-clone CI run of revision 3e7c98c are given under Trim.
+The trim search logic's figures from the clean-clone CI run of revision dee9460 are in the README's results table.
 
 The step of every whole-circuit simulation is capped and set by gear
 integration of order 2 with a tight truncation-error tolerance (design notes,
@@ -649,14 +658,17 @@ cancels in every bit but bit 0, whose single unit sits one cell from the
 reference.
 
 Every unit is the same cell with six Metal2 taps (RAMP, GR, PBIAS, X, GS and
-VSTART) at the same places. Each row carries 28 Metal3 tracks over its
-devices, one for every net of every bit, and a unit's taps differ only in the
-track that they reach. The Metal1 of the source columns covers both gate
+VSTART) at the same places. Each row carries Metal3 tracks over its devices,
+one for every net of every bit but RAMP, and a unit's taps differ only in the
+track that they reach. RAMP runs on Metal4 at the shared edge of each pair of
+rows, with no neighbour on its layer. The Metal1 of the source columns covers both gate
 fingers of every unit, so the gate line PBIAS is shielded from the tracks
 above, whose gate lines swing by about a volt on every code change (design
 notes, Gate line kicked by a code step). Metal4 lines at the sides of the
-array join the rows and hold the ports. The dummies tie every terminal to VDD, so they carry no
-current and LVS drops them.
+array join the rows and hold the ports. The dummies tie every terminal to
+VDD, so they carry no current and LVS drops them. The array uses no layer
+above Metal4, so the 100 um square MIM that holds the off level VOFF of the
+bias block (still a schematic) is meant to sit over it.
 
 The linearity is measured on the extracted array with every unit's own
 mismatch draw (``benches/current.sp``, the idac configuration's ``current``
@@ -664,28 +676,27 @@ bench, middle range, RAMP at 1.3 V). The bench solves code 0, each bit alone
 and four full codes, builds every code from its bits' steps, and fails when a
 full code differs from the sum of its bits by more than 0.005 LSB. The table
 gives the worst INL against the end-point line and the worst DNL over the 20
-samples at tt in the clean-clone CI run of revision 329af27. In every sample
-the four full codes agreed with the sums of their bits within 1.1e-6 LSB.
+samples at tt in the clean-clone CI run of revision dee9460. In every sample
+the four full codes agreed with the sums of their bits within 1e-5 LSB.
 
-=============================  =======================  ============  ==========
-Figure                         Worst                    Best          Limit
-=============================  =======================  ============  ==========
-INL, codes 0 to 127            0.281 LSB (sample 7)     0.104 LSB     0.5 LSB
-DNL, 127 steps                 0.468 LSB (sample 7)     0.083 LSB     none
-Code 127, middle range         12.451 to 13.278 uA      12.706 uA     none
-                                                        (no mismatch)
-Code 127, fast range           1263.4 to 1283.6 uA      1270.2 uA     none
-Code 127, slow range           124.6 to 134.2 nA        127.55 nA     none
-=============================  =======================  ============  ==========
+=============================  ===============================  =================  ========
+Figure                         Over the 20 samples              Without mismatch   Limit
+=============================  ===============================  =================  ========
+INL, codes 0 to 127            0.104 to 0.281 LSB (sample 7)    5e-7 LSB           0.5 LSB
+DNL, 127 steps                 0.083 to 0.468 LSB (sample 7)    9e-7 LSB           none
+Code 127, middle range         12.451 to 13.278 uA              12.706 uA          none
+Code 127, fast range           1263.4 to 1283.6 uA              1270.2 uA          none
+Code 127, slow range           124.6 to 134.2 nA                127.55 nA          none
+=============================  ===============================  =================  ========
 
 The spread of the full-scale current comes mostly from the single reference
 unit, whose error scales every code alike and is trimmed out with the
 capacitor code. The INL and DNL measure the output units against each other.
 
-Without mismatch the extracted array reads an INL of 5e-7 LSB and 12.706 uA
-at code 127 of the middle range, 1270.2 uA in the fast range and 127.55 nA in
-the slow range (tt, ``signoff sim signoff/idac.toml current --corner tt
---samples 0`` at revision d808c1c).
+The column without mismatch is from ``signoff sim signoff/idac.toml current
+--corner tt --samples 0`` at revision d808c1c, before RAMP moved to Metal4 and
+the source gates were covered. Those changes add wiring capacitance only and
+leave the DC currents alone.
 
 The whole-circuit benches simulate the extracted array with the devices of
 each bit merged into one of m units (``scripts/merge_units.py``), which keeps
