@@ -118,7 +118,7 @@ The plot below is the first pulse of the main bench at tt, written by
 ### Simulation cost
 
 The CI run of revision dee9460 on a clean clone took 1,350 s (22.5 minutes)
-on 8 cores, and its user CPU time was 137.6 minutes (`times` at the end of
+on 8 cores, within the 30 minutes that CI aims at, and its user CPU time was 137.6 minutes (`times` at the end of
 `.ci/run`). `signoff run signoff/pulsegen.toml` took 1,139 s of it, including
 the four planted faults (299 s), the current DAC array's configuration 141 s
 and the capacitor DAC's 12 s. The whole-circuit benches simulate both arrays
