@@ -472,6 +472,14 @@ Step collapse at ss_cold
    (2,950 against 1,365 a fit pulse at tt). The same tt deck gave 1,364 steps
    at the default and 2,197 at 1e-15, with widths within 0.002 %.
 
+Operating-point count
+   ``benches/op.sp`` added one to its count after every ``op``, whether it
+   converged or not, so its row could not fail. It now switches ngspice's
+   transient fallback off and counts a range only when that range's own plot
+   holds the solved RAMP. ``tests/test_op_count.py`` runs it on a stand-in
+   with no solution at 100 nA, which counts 2 ranges. Every range of the
+   clean-clone CI run of revision dee9460 had converged without the fallback.
+
 Whole generator
 ---------------
 
