@@ -28,36 +28,36 @@ Slow     1 nA        100 us      12.7 ms
 Ports
 -----
 
-==============  =========  ============  =============================================
+==============  =========  ============  ======================================================================================
 Port            Direction  Level         Function
-==============  =========  ============  =============================================
+==============  =========  ============  ======================================================================================
 VDD, VSS        supply     3.0 to 3.6 V  Analog supply and pulse amplitude
 VDDL            supply     1.08-1.32 V   Low side of the level shifters
 TRIG            input      VDD logic     Rising edge starts a pulse
 IBIAS           input      current       Unit current sunk by the bench
-VSTART          input      0.8 V         Ramp start, sinks 127 x IBIAS at all times
+VSTART          input      0.8 V         Ramp start, sinks 127 x IBIAS and the current of the bias block's diode chain from VDD
 VSTOP           input      1.8 V         Comparator threshold, gate load only
 IDAC[6:0]       input      VDDL logic    Current code, width is proportional to 1/code
 CDAC[7:0]       input      VDDL logic    Capacitor code, the trim
 SEL[1:0]        input      VDDL logic    Site select
 SITE0 to SITE3  output     VDD           Pulse to the device sites, unselected at VSS
 PULSE_LV        output     VDDL logic    Copy of the pulse for the trim logic
-==============  =========  ============  =============================================
+==============  =========  ============  ======================================================================================
 
 Operating conditions
 --------------------
 
-=====================  ======================  =========================================
+=====================  ======================  ==========================================================================
 Condition              Value                   Note
-=====================  ======================  =========================================
+=====================  ======================  ==========================================================================
 VDD                    3.0 to 3.6 V            sg13_hv devices
 VDDL                   1.08 to 1.32 V          Code inputs, PULSE_LV and the trim logic
 Temperature            0 to 70 C
 IBIAS                  10 uA, 100 nA or 1 nA   Sunk by the bench, one value a range
-VSTART                 0.8 V, at most 5 ohm    Sinks 127 x IBIAS at all times
+VSTART                 0.8 V, at most 5 ohm    Sinks 127 x IBIAS and the current of the bias block's diode chain from VDD
 VSTOP                  1.8 V, at most 100 ohm  Gate load only, with its own bypass
 Site load              1 pF each               Bench models of the devices
-=====================  ======================  =========================================
+=====================  ======================  ==========================================================================
 
 Operation
 ---------
@@ -78,9 +78,9 @@ You must observe these conditions:
   middle range the RAMP current is within 0.1 % of its final value 6.0 us
   after a change from 63 to 64 (extracted array, tt,
   ``benches/blocks/idac_code_step.sp`` run by hand with the extracted array
-  in place of the schematic one, at the revision of this page), and a
-  trigger 100 ns after that change gives a width within 0.5 % of the settled
-  one in the main bench at every corner (README, the main function rows). In the slow range the same step took 0.85 ms to 0.1 % before the
+  in place of the schematic one, at the revision of this page). A trigger
+  100 ns after that change does not give the settled width within 0.5 % at
+  every corner. In the slow range the same step took 0.85 ms to 0.1 % before the
   off-level node VOFF was given its present hold capacitor, and it has not
   been measured since, so allow 1 ms.
 * After a range change or at power-up, start from the new operating point.
@@ -92,18 +92,22 @@ You must observe these conditions:
   are set by the gate line of the current DAC, whose 10 to 12 pF the reference
   unit charges with its own transconductance.
 * VSTART, VSTOP and IBIAS may be present before the supplies. With them
-  applied before a 10 us ramp of VDD and VDDL, no site rose above
+  applied before a 10 us ramp of VDD and VDDL, and with the code and SEL
+  inputs rising with VDDL, no site rose above
   0.50 % of the supply before the first trigger, and a fast-range
   pulse triggered 5 us after VDD passed 90 % was within 0.025 % of a
   settled pulse, worst over the corners (``benches/powerup.sp``, the
-  clean-clone CI run of revision dee9460).
+  clean-clone CI run of revision dee9460). With SEL already high before the
+  supplies, the selected site rose above 0.5 % of the supply.
   A middle-range pulse triggered 60 us after was within 0.002 % at tt (the
   same bench at revision 018a73d, which also ran the middle range). The slow
   range was not run this way, so allow its 2.2 ms start-up before the first
   slow pulse.
-* Drive VSTART from at most 5 ohm. It carries 127 x IBIAS at all times, so its
-  source resistance shifts the ramp start by 1.27 mA x R in the fast range
-  (0.6 % of the width at 5 ohm). The benches use 2 ohm with a 1 nF bypass.
+* Drive VSTART from at most 5 ohm. It sinks 127 x IBIAS and the current of
+  the bias block's diode chain from VDD, so the VSTART current is not a
+  measure of the unit current. In the fast range the units' 1.27 mA shifts
+  the ramp start by 1.27 mA x R (0.6 % of the width at 5 ohm). The benches
+  use 2 ohm with a 1 nF bypass.
 * Drive VSTOP from at most 100 ohm with its own bypass.
 
 The timing that you must allow for is summarised below. Each figure is from

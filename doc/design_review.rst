@@ -444,3 +444,10 @@ cases below. Each row gives the fix and the run that now covers it.
        trigger and the first fast-range pulse against a settled one.
      - power-up bench at every corner, rows ``powerup_quiet`` and
        ``powerup_first_pulse``
+   * - 41
+     - Datasheet overstated: width settled 100 ns after a code step, VSTART
+       sinking 127 x IBIAS alone, quiet power-up with SEL already high.
+     - medium
+     - Statements corrected.
+     - no bench; main bench checks the step against a pulse 3.5 us later,
+       wells out
