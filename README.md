@@ -129,7 +129,10 @@ trim bench takes 1,506 to 1,628 accepted steps (1,300 to 1,406 before), and a
 slow-range pulse up to 3,668. The main bench runs its eleven pulses in one
 transient. The clean-clone CI run of revision de8aa4f, which adds the
 operating-point count and documents, took 1,384 s (23.1 minutes) and 138.8
-minutes of user CPU, with the same verdicts. The previous clean-clone run, of revision 3e7c98c with the current
+minutes of user CPU, with the same verdicts. The clean-clone CI run of
+revision d1a43c8, which changes only documents, took 1,793 s (29.9 minutes) and
+186.4 minutes of user CPU, with the same verdicts; that CPU time is above the
+180 minutes that CI must stay under, and its cause was not traced. The previous clean-clone run, of revision 3e7c98c with the current
 DAC as a schematic, took 2,214 s and 143.4 minutes of CPU on a more heavily
 loaded machine (its bench runs summed to 14,068 s of wall time against 6,370 s
 here).
